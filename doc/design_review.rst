@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation. Each case below was worked through the plan at its worst corner. The table keeps the failing case, its severity, the fix taken into the design, and the test or run that covers it. Cases marked "first cut" are covered by a bench at every corner, but the corners are not closed yet, so the figure may still be on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - ve and vref2 at 0.5 V, or at a diode-mirror balance of 0.85 V at ss, -20 C, leave no room for a PMOS pair or follower sensing them at 1.5 V in.
+     - blocks regulation at ss_cold
+     - The error amplifier's load is a mirror whose diode side is held at d3 by a cascode, so its output balances at d3 (0.23 V at tt). vref2 is a replica of d3 in the bias block. No branch stacks two gate-source drops.
+     - regulation and load_reg at ss_cold, 1.5 V; the regulation bench prints ve and vref2
+   * - DR2
+     - The gate follows the input to only about 30 % at 100 kHz at no load, and a gate-to-vin capacitor lowers the split pole.
+     - blocks psr_100k at no load
+     - Current-buffer compensation with no added gate-to-vin capacitance. The buffer is NMOS (see DR13).
+     - psr_100k at 0, 0.1, 1 and 10 mA; phase_margin
+   * - DR3
+     - At no load the divider gives 18 uA at ss_cold and 38 uA at ff_hot, and the output capacitance spans 180 to 220 pF.
+     - risks phase_margin at 0 mA
+     - Budgeted over that range. The corner runs of the stability bench use the kit's cap and resistor corners.
+     - phase_margin at 0 mA, every corner
+   * - DR4
+     - A pass device sized only at ss, -20 C needs 0.43 V of drop at ss, 85 C.
+     - risks regulation at 10 mA
+     - The device gives 11 mA at ss, -20 C and 9.6 mA at ss, 85 C at 1200 um with the gate at 0.25 V, and is drawn 1400 um wide for margin.
+     - regulation and load_regulation at -20 and 85 C, every corner
+   * - DR5
+     - A sensed load current fed into the pull-down alone closes a positive loop through the pass device.
+     - risks stability at 10 mA
+     - The sensed current adds to the driver's tail, so pull-up and pull-down rise together.
+     - phase_margin and load_step at 10 mA
+   * - DR6
+     - The 10 mA crossover moves from about 1 MHz at ss_cold, 1.5 V to far higher at ff_hot, 2.0 V.
+     - risks phase_margin at 2.0 V
+     - Internal poles are placed against the highest crossover.
+     - phase_margin at 2.0 V, 10 mA, ff_hot
+   * - DR7
+     - Start-up against a fixed vref overshoots by 0.3 to 0.8 V at no load, ff_hot.
+     - blocks startup_overshoot
+     - A soft-start ramp beside vref at the error amplifier's input. The amplifier follows the lower of the two.
+     - startup at 0 mA, every corner
+   * - DR8
+     - Bias and any I/C ramp scale with the bias current over corners.
+     - risks startup_time at ss_cold
+     - The ramp is an rhigh and cap_cmim time constant (1.45 Mohm and 15 pF).
+     - startup at 10 mA, ss_cold
+   * - DR9
+     - A beta multiplier can rest at zero current, and a failed operating point silently becomes a transient, so a dead regulator could pass an ac bench.
+     - false pass in psr_100k and phase_margin
+     - The start-up acts on levels whenever en is high. The ac benches print vout, gate and the bias resistor's voltage of their operating point and turn a bad one into a failing figure. A planted fault disables the start-up.
+     - the psr and stability benches' operating-point guard; the start-up fault
+   * - DR10
+     - A 90 ns freeze allowance is no lag budget. The droop on a 9.9 mA/us ramp needs an equivalent crossover of 2.7 MHz.
+     - blocks undershoot
+     - Class-AB gate drive from the output error, and the current buffer's direct path from vout to the gate.
+     - undershoot at every corner, and the step back in load_step
+   * - DR11
+     - The offset budget left out the load's mismatch and the systematic offset of pinning ve away from balance.
+     - risks output_error
+     - Input pair 60 um2 and load 120 um2 a device. The load balances at d3 by construction and vref2 is its replica.
+     - output_error, 30 samples at every corner
+   * - DR12
+     - About 170 ngspice runs, 90 of them mismatch transients, threaten the 30-minute CI aim.
+     - risks CI time
+     - Short transients from en, and the fault aimed at a short row.
+     - the CI log's wall time
+   * - DR13
+     - Found in simulation of the first cut. The planned PMOS current buffer holds its source node at a fixed drop below vin, so Cc sees the whole input ripple and injects it into the gate. The rejection at 100 kHz was -6 dB at no load, and a larger Cc made it worse.
+     - blocks psr_100k
+     - An NMOS common-gate buffer on the pull-down side, with its source node held near 0.2 V from a ground-referred bias. The plan chose PMOS because the gate falls to 0.25 V at 10 mA. There the NMOS buffer leaves saturation and acts as a resistor in series with Cc, while the output pole is high. This change of the architecture has not had an independent review.
+     - psr_100k at every corner; phase_margin and regulation at 10 mA, ss_cold
+   * - C1
+     - The specification binds the rejection on the extracted core, but the psr bench runs the schematic leaves, so the row would pass before layout and keep passing after it.
+     - false pass in psr_100k
+     - The row stays on the pending list until the error amplifier and booster are drawn and their extracted netlists run in the psr bench.
+     - the pending list's psr_100k row

@@ -1,0 +1,163 @@
+package require csv
+
+# A file's lines; an error names the file if it can't be read.
+proc read_lines {path} {
+    if {![file isfile $path]} { error "$path: no such file" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return [split $text \n]
+}
+
+# NETLISTS
+
+# Names of the project's own subcircuits: the symbols in xschem/ and every
+# .subckt in spice/*.spice.
+proc project_subckts {root} {
+    set names {}
+    foreach sym [glob -nocomplain -directory [file join $root xschem] *.sym] {
+        lappend names [string tolower [file rootname [file tail $sym]]]
+    }
+    foreach sp [glob -nocomplain -directory [file join $root spice] *.spice] {
+        foreach line [read_lines $sp] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    return [lsort -unique $names]
+}
+
+# The problems of the netlist $path of cell $cell, one string each; none if it is fine.
+# $own: the project's own subcircuit names, which must not carry m= on an instance.
+proc netlist_problems {path cell own} {
+    if {![file isfile $path]} { return [list "$path was not written"] }
+    if {[file size $path] == 0} { return [list "$path is empty"] }
+    # join continuation lines
+    set lines {}
+    foreach line [read_lines $path] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set problems {}
+    set open 0; set top 0; set ended 0; set devices 0
+    set own [string tolower $own]
+    foreach line $lines {
+        set l [string trim $line]
+        if {[string match -nocase "*IS MISSING*" $l]} {
+            lappend problems "$path: a symbol is missing: $l"
+        }
+        if {$l eq "" || [string match {[*;]*} $l]} continue
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $l =]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set open 1
+            if {[string equal -nocase [lindex $words 1] $cell]} { set top 1 }
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$top && !$ended} { set ended 1 }
+            set open 0
+            continue
+        }
+        if {$open && $top && !$ended} { incr devices }
+        if {[string match x* $first]} {
+            set sub ""
+            foreach w [lrange $words 1 end] {
+                if {[string first = $w] < 0} { set sub [string tolower $w] }
+            }
+            if {$sub in $own && [lsearch -regexp -nocase $words {^m=}] >= 0} {
+                lappend problems "$path: m= on an instance of the project's own subcircuit $sub (repeat the instance instead): $l"
+            }
+        }
+    }
+    if {!$top} {
+        lappend problems "$path has no '.subckt $cell'"
+    } elseif {!$ended} {
+        lappend problems "$path has no '.ends' for $cell"
+    } elseif {$devices == 0} {
+        lappend problems "$path: subcircuit $cell is empty"
+    }
+    return $problems
+}
+
+# FIGURES
+
+# Reads signoff's spec/values.csv (row,where,value,unit,netlist) into a list of
+# {row where value unit}. Errors on a missing file, a wrong header or a garbled line.
+proc read_values {path} {
+    set lines [read_lines $path]
+    set header [string trim [lindex $lines 0]]
+    if {$header ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '$header'"
+    }
+    set values {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$path:$n: expected 5 fields, found [llength $fields]: $line"
+        }
+        lassign $fields row where value unit
+        if {$row eq "" || ![string is double -strict $value]} {
+            error "$path:$n: no row or no number: $line"
+        }
+        lappend values [list $row $where $value $unit]
+    }
+    return $values
+}
+
+# Per row, in order of first appearance: {row count least greatest unit}.
+proc summarise {values} {
+    set order {}
+    foreach v $values {
+        lassign $v row where value unit
+        if {![info exists lo($row)]} {
+            lappend order $row
+            set lo($row) $value; set hi($row) $value; set n($row) 0; set u($row) $unit
+        }
+        incr n($row)
+        if {$value < $lo($row)} { set lo($row) $value }
+        if {$value > $hi($row)} { set hi($row) $value }
+    }
+    set out {}
+    foreach row $order { lappend out [list $row $n($row) $lo($row) $hi($row) $u($row)] }
+    return $out
+}
+
+# SIGNOFF VERDICTS
+
+# The verdict of a signoff run from its output lines: PASS OPEN PARTIAL FAIL ERROR,
+# or "" when the last line that is not blank holds none.
+proc verdict {lines} {
+    for {set i [expr {[llength $lines] - 1}]} {$i >= 0} {incr i -1} {
+        set l [string trim [lindex $lines $i]]
+        if {$l eq ""} continue
+        if {[regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $l -> v]} { return $v }
+        return ""
+    }
+    return ""
+}
+
+# Whether a full run succeeded: PASS or OPEN, and exit code 0.
+proc run_ok {verdict code} {
+    expr {$code == 0 && $verdict in {PASS OPEN}}
+}
+
+# TCLTEST
+
+# The counts {total passed skipped failed} from a test file's output (tcltest's
+# cleanupTests summary line); an error if there is none.
+proc tcltest_counts {text} {
+    foreach line [split $text \n] {
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s f]} {
+            return [list $t $p $s $f]
+        }
+    }
+    error "no tcltest summary line"
+}

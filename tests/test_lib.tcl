@@ -1,0 +1,89 @@
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set cases $here/cases
+source [file join $here .. scripts lib.tcl]
+
+# --- values.csv
+test values-good {a known values.csv reads as its rows} -body {
+    read_values $cases/values_good.csv
+} -result {{regulation_tt {tt iload=0 vdd=1.5} 1.201 V} {regulation_tt {tt iload=0.01 vdd=1.5} 1.187 V} {regulation_tt {tt iload=0 vdd=2.0} 1.2105 V} {quiescent tt 95.5 uA}}
+test values-summary {rows are summarised by count, least and greatest} -body {
+    summarise [read_values $cases/values_good.csv]
+} -result {{regulation_tt 3 1.187 1.2105 V} {quiescent 1 95.5 95.5 uA}}
+test values-header-only {a header alone is no figure} -body {
+    read_values $cases/values_header_only.csv
+} -result {}
+test values-bad-header {another header fails} -body {
+    read_values $cases/values_bad_header.csv
+} -returnCodes error -match glob -result {*unexpected header*}
+test values-bad-number {a garbled number fails} -body {
+    read_values $cases/values_bad_number.csv
+} -returnCodes error -match glob -result {*values_bad_number.csv:2: no row or no number*}
+test values-bad-fields {a short line fails} -body {
+    read_values $cases/values_bad_fields.csv
+} -returnCodes error -match glob -result {*expected 5 fields, found 3*}
+test values-missing {a missing file fails} -body {
+    read_values $cases/no_such_values.csv
+} -returnCodes error -match glob -result {*no_such_values.csv: no such file}
+
+# --- netlists
+set own {divider error_amp}
+test netlist-good {a subcircuit with kit devices' m= and a child passes} -body {
+    netlist_problems $cases/netlist_good.spice booster $own
+} -result {}
+test netlist-m-own {m= on an own subcircuit fails} -body {
+    netlist_problems $cases/netlist_m_own.spice booster $own
+} -match glob -result {*m= on an instance of the project's own subcircuit divider*}
+test netlist-m-continued {m= on a continued line of an own subcircuit fails} -body {
+    netlist_problems $cases/netlist_m_continued.spice booster $own
+} -match glob -result {*own subcircuit error_amp*}
+test netlist-no-subckt {a commented .subckt fails} -body {
+    netlist_problems $cases/netlist_no_subckt.spice booster $own
+} -match glob -result {*has no '.subckt booster'*}
+test netlist-wrong-name {a .subckt of another name fails} -body {
+    netlist_problems $cases/netlist_good.spice pass_device $own
+} -match glob -result {*has no '.subckt pass_device'*}
+test netlist-no-ends {a missing .ends fails} -body {
+    netlist_problems $cases/netlist_no_ends.spice booster $own
+} -match glob -result {*has no '.ends' for booster*}
+test netlist-empty-subckt {a subcircuit without devices fails} -body {
+    netlist_problems $cases/netlist_empty_subckt.spice booster $own
+} -match glob -result {*subcircuit booster is empty*}
+test netlist-missing-symbol {a missing symbol fails} -body {
+    netlist_problems $cases/netlist_missing_symbol.spice booster $own
+} -match glob -result {*a symbol is missing*}
+test netlist-zero-bytes {an empty file fails} -body {
+    netlist_problems $cases/netlist_zero_bytes.spice booster $own
+} -match glob -result {*is empty*}
+test netlist-not-written {a missing file fails} -body {
+    netlist_problems $cases/no_such.spice booster $own
+} -match glob -result {*was not written*}
+test project-subckts {own names come from xschem/*.sym and spice/*.spice} -body {
+    project_subckts $cases/project
+} -result {booster divider error_amp hogtide}
+
+# --- signoff verdicts
+proc verdict_of {name} { verdict [read_lines $::cases/$name] }
+test verdict-open {} -body { verdict_of signoff_open.txt } -result OPEN
+test verdict-pass {} -body { verdict_of signoff_pass.txt } -result PASS
+test verdict-fail {} -body { verdict_of signoff_fail.txt } -result FAIL
+test verdict-error {} -body { verdict_of signoff_error.txt } -result ERROR
+test verdict-none {a verdict that is not last counts as none} -body {
+    verdict_of signoff_no_verdict.txt
+} -result {}
+test verdict-empty {no output, no verdict} -body { verdict {} } -result {}
+test run-ok {PASS and OPEN with exit 0 succeed, nothing else} -body {
+    list [run_ok PASS 0] [run_ok OPEN 0] [run_ok OPEN 1] [run_ok FAIL 0] [run_ok FAIL 1] \
+        [run_ok ERROR 2] [run_ok PARTIAL 0] [run_ok "" 0]
+} -result {1 1 0 0 0 0 0 0}
+
+# --- tcltest summaries
+test counts-good {} -body {
+    tcltest_counts "x\ntest_a.tcl:\tTotal\t7\tPassed\t6\tSkipped\t0\tFailed\t1\n"
+} -result {7 6 0 1}
+test counts-none {output without a summary fails} -body {
+    tcltest_counts "error in test file"
+} -returnCodes error -result {no tcltest summary line}
+
+cleanupTests

@@ -1,0 +1,446 @@
+# Run as tclsh xschem/place.tcl to write each leaf's .sch and .sym from the netlist below.
+
+set dir [file dirname [file normalize [info script]]]
+
+# PORT DIRECTIONS
+set directions {
+    pass_device {vin inout gate in vout out sense out}
+    divider {vout in vss inout vfb out}
+    output_cap {vout inout vss inout}
+    bias {vin inout vss inout en in nbias out pbias out vref2 out ramp out}
+    error_amp {vin inout vss inout inp in ramp in inn in out out nbias in pbias in}
+    booster {vin inout vss inout ve in vref2 in gate out vout in sense in en in nbias in pbias in}
+}
+
+# DEVICE SYMBOLS
+# Pin offsets follow each symbol's pin order, which is the netlist's node order.
+set symbols {
+    sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {{20 -30} {-20 0} {20 30} {20 0}}}
+    sg13_hv_pmos {sg13g2_pr/sg13_hv_pmos.sym {{20 30} {-20 0} {20 -30} {20 0}}}
+    rhigh {sg13g2_pr/rhigh.sym {{0 -30} {0 30}}}
+    cap_cmim {sg13g2_pr/cap_cmim.sym {{0 -30} {0 30}}}
+    capacitor {devices/capa.sym {{0 -30} {0 30}}}
+}
+
+# spacing in schematic units
+set pitch 240
+set char_width 10
+set line_height 30
+
+# PARSE
+# A comment opens a group of devices, a blank line opens a new row of groups.
+proc parse {text} {
+    set cells {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set cells $cell ports [lrange $words 2 end]
+            set rows {}
+            set row {}
+            set comment ""
+            set devices {}
+        } elseif {![info exists cell]} {
+            continue
+        } elseif {[string index $line 0] eq "*"} {
+            if {[llength $devices]} { lappend row [list $comment $devices] }
+            set comment [string trim [string range $line 1 end]]
+            set devices {}
+        } elseif {$line eq "" || [lindex $words 0] eq ".ends"} {
+            if {[llength $devices]} { lappend row [list $comment $devices] }
+            if {[llength $row]} { lappend rows $row }
+            set comment ""
+            set devices {}
+            set row {}
+            if {[lindex $words 0] eq ".ends"} {
+                dict set cells $cell rows $rows
+                unset cell
+            }
+        } elseif {[string match -nocase c* $line]} {
+            lappend devices [list [lindex $words 0] [lrange $words 1 2] capacitor [list value [lindex $words 3]]]
+        } else {
+            set nodes {}
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    lappend params $key $value
+                } else {
+                    lappend nodes $word
+                }
+            }
+            lappend devices [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params]
+        }
+    }
+    return $cells
+}
+
+# Splits text into lines of at most $width characters.
+proc wrap {text width} {
+    set lines {}
+    set line ""
+    foreach word [split $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+# Nominal resistance as the kit symbol computes it, for the label only.
+proc rhigh_label {w l} {
+    set w [string map {u e-6} $w]
+    set l [string map {u e-6} $l]
+    set r [expr {1.6e-4 / $w + 1360.0 * $l / ($w - 0.04e-6)}]
+    if {$r >= 1e6} { return [format %.3gM [expr {$r / 1e6}]] }
+    return [format %.3gk [expr {$r / 1e3}]]
+}
+
+# Attributes of one device instance.
+proc attributes {name model params nodes} {
+    set p [dict merge {ng 1 m 1} $params]
+    switch $model {
+        sg13_hv_nmos - sg13_hv_pmos {
+            return "name=[string range $name 1 end] l=[dict get $p l] w=[dict get $p w] ng=[dict get $p ng] m=[dict get $p m] model=$model spiceprefix=X"
+        }
+        rhigh {
+            set value [rhigh_label [dict get $p w] [dict get $p l]]
+            return "name=[string range $name 1 end] w=[dict get $p w] l=[dict get $p l] model=rhigh body=[lindex $nodes 2] spiceprefix=X b=0 m=[dict get $p m] value=$value"
+        }
+        cap_cmim {
+            return "name=[string range $name 1 end] model=cap_cmim w=[dict get $p w] l=[dict get $p l] m=[dict get $p m] spiceprefix=X"
+        }
+        capacitor {
+            return "name=$name m=1 value=[dict get $params value]"
+        }
+    }
+    error "unknown model $model of $name"
+}
+
+# SCHEMATIC
+proc schematic {cell ports rows} {
+    global directions symbols pitch char_width line_height
+    set out {}
+    lappend out "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"
+    lappend out "T {Generated by xschem/place.tcl from its netlist} 0 -160 0 0 0.3 0.3 {layer=8}"
+
+    # ports in .subckt order
+    set y 0
+    set n 0
+    foreach port $ports {
+        set sym [dict get {in ipin out opin inout iopin} [dict get $directions $cell $port]]
+        lappend out "C {devices/$sym.sym} 80 $y 0 0 {name=p[incr n] lab=$port}"
+        incr y 40
+    }
+
+    # one block per group, its comment wrapped to at most three lines above its devices
+    set top 0
+    set label 0
+    foreach row $rows {
+        set blocks {}
+        set lines 1
+        foreach group $row {
+            lassign $group comment devices
+            set columns [expr {max([llength $devices], int(ceil([string length $comment] * $char_width / 3.0 / $pitch)))}]
+            set width [expr {$columns * $pitch}]
+            set text [wrap $comment [expr {int(($width - 40) / $char_width)}]]
+            set lines [expr {max($lines, [llength [split $text \n]])}]
+            lappend blocks [list $width $text $devices]
+        }
+        set yc [expr {$top + $lines * $line_height + 70}]
+        set x 300
+        foreach block $blocks {
+            lassign $block width text devices
+            lappend out "T {$text} $x $top 0 0 0.4 0.4 {}"
+            set dx 100
+            foreach device $devices {
+                lassign $device name nodes model params
+                lappend out {*}[instance [expr {$x + $dx}] $yc $name $nodes $model $params label]
+                incr dx $pitch
+            }
+            incr x $width
+        }
+        set top [expr {$yc + 130}]
+    }
+    return [join $out \n]\n
+}
+
+# One device with a labelled wire stub on each pin. A body on the source net
+# is wired to the source pin, any other body runs past the size texts to its label.
+proc instance {x y name nodes model params counter} {
+    global symbols
+    upvar $counter label
+    lassign [dict get $symbols $model] sym offsets
+    set out [list "C {$sym} $x $y 0 0 {[attributes $name $model $params $nodes]}"]
+    foreach offset $offsets node [lrange $nodes 0 [llength $offsets]-1] {
+        lassign $offset dx dy
+        set px [expr {$x + $dx}]
+        set py [expr {$y + $dy}]
+        set flip 1
+        if {$dx < 0} {
+            set lx [expr {$px - 20}]; set ly $py; set flip 0
+        } elseif {$dy != 0} {
+            set lx $px; set ly [expr {$py + ($dy < 0 ? -20 : 20)}]
+        } elseif {$node eq [lindex $nodes 2]} {
+            lappend out "N $px $py $px [expr {$y + [lindex $offsets 2 1]}] {lab=$node}"
+            continue
+        } else {
+            set lx [expr {$px + 100}]; set ly $py
+        }
+        lappend out "N $px $py $lx $ly {lab=$node}"
+        lappend out "C {devices/lab_pin.sym} $lx $ly 0 $flip {name=l[incr label] lab=$node}"
+    }
+    return $out
+}
+
+# SYMBOL
+proc symbol {cell ports} {
+    global directions
+    set sides {left {} right {} top {} bottom {}}
+    foreach port $ports {
+        set dir [dict get $directions $cell $port]
+        if {$dir eq "in"} {
+            dict lappend sides left $port
+        } elseif {$dir eq "out"} {
+            dict lappend sides right $port
+        } elseif {$port eq "vss"} {
+            dict lappend sides bottom $port
+        } else {
+            dict lappend sides top $port
+        }
+    }
+    set rows [expr {max([llength [dict get $sides left]], [llength [dict get $sides right]], 1)}]
+    set cols [expr {max([llength [dict get $sides top]], [llength [dict get $sides bottom]], 1)}]
+    set hh [expr {$rows * 10 + 30}]
+    set hw [expr {max(80, $cols * 30 + 20)}]
+
+    # pin ends, 20 outside the box
+    foreach side {left right top bottom} {
+        set i 0
+        set n [llength [dict get $sides $side]]
+        foreach port [dict get $sides $side] {
+            switch $side {
+                left - right {
+                    set y [expr {20 * $i - 10 * ($n - 1)}]
+                    set x [expr {$side eq "left" ? -$hw - 20 : $hw + 20}]
+                }
+                top - bottom {
+                    set x [expr {60 * $i - 30 * ($n - 1)}]
+                    set y [expr {$side eq "top" ? -$hh - 20 : $hh + 20}]
+                }
+            }
+            dict set where $port [list $side $x $y]
+            incr i
+        }
+    }
+
+    set out {}
+    lappend out "v {xschem version=3.4.7 file_version=1.2\n* Generated by xschem/place.tcl\n}" "G {}"
+    lappend out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" "V {}" "S {}" "E {}"
+    lappend out "L 4 -$hw -$hh $hw -$hh {}" "L 4 $hw -$hh $hw $hh {}" "L 4 $hw $hh -$hw $hh {}" "L 4 -$hw $hh -$hw -$hh {}"
+    foreach port $ports {
+        lassign [dict get $where $port] side x y
+        switch $side {
+            left { lappend out "L 4 $x $y -$hw $y {}" }
+            right { lappend out "L 4 $hw $y $x $y {}" }
+            top { lappend out "L 4 $x $y $x -$hh {}" }
+            bottom { lappend out "L 4 $x $hh $x $y {}" }
+        }
+    }
+    foreach port $ports {
+        lassign [dict get $where $port] side x y
+        set dir [dict get $directions $cell $port]
+        lappend out "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$dir}"
+    }
+    foreach port $ports {
+        lassign [dict get $where $port] side x y
+        switch $side {
+            left { lappend out "T {$port} [expr {-$hw + 5}] [expr {$y - 5}] 0 0 0.2 0.2 {}" }
+            right { lappend out "T {$port} [expr {$hw - 5}] [expr {$y - 5}] 0 1 0.2 0.2 {}" }
+            top { lappend out "T {$port} $x [expr {-$hh + 5}] 0 0 0.2 0.2 {hcenter=true}" }
+            bottom { lappend out "T {$port} $x [expr {$hh - 15}] 0 0 0.2 0.2 {hcenter=true}" }
+        }
+    }
+    lappend out "T {@symname} 10 [expr {$hh + 5}] 0 0 0.3 0.3 {}"
+    lappend out "T {@name} 10 [expr {-$hh - 25}] 0 0 0.3 0.3 {}"
+    return [join $out \n]\n
+}
+
+# NETLIST
+set netlist {
+.subckt pass_device vin gate vout sense
+* 11 mA at ss, -20 C and 9.6 mA at ss, 85 C with the gate at 0.25 V and 0.3 V across it were measured at W=1200u; 1400u leaves margin
+XMP vout gate vin vin sg13_hv_pmos w=1400u l=0.45u ng=140
+* sense copy at 1:4700, a few uA at full load so the driver bias grows with load
+XMS sense gate vin vin sg13_hv_pmos w=0.3u l=0.45u ng=1
+.ends
+
+.subckt divider vout vss vfb
+* six equal 590 um2 units (8 kohm), four on top and two below for ratio 3; order A B A A B A gives a common centroid
+XRT1 vout t1 vss rhigh w=10u l=59u
+XRT2 t1 t2 vss rhigh w=10u l=59u
+XRT3 t2 t3 vss rhigh w=10u l=59u
+XRT4 t3 vfb vss rhigh w=10u l=59u
+XRB1 vfb b1 vss rhigh w=10u l=59u
+XRB2 b1 vss vss rhigh w=10u l=59u
+.ends
+
+.subckt output_cap vout vss
+* 25 units of 8 pF for 200 pF
+XC vout vss cap_cmim w=73u l=73u m=25
+.ends
+
+.subckt bias vin vss en nbias pbias vref2 ramp
+* enable inverter, minimum devices
+XMIP enb en vin vin sg13_hv_pmos w=1u l=0.45u
+XMIN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
+* beta multiplier, 1 uA a branch: mirror ratio 8 in weak inversion over 120 kohm
+XMPA nbias pbias vin vin sg13_hv_pmos w=4u l=2u
+XMNA nbias nbias vss vss sg13_hv_nmos w=2u l=2u
+XMPB pbias pbias vin vin sg13_hv_pmos w=4u l=2u
+XMNB pbias nbias degen vss sg13_hv_nmos w=16u l=2u ng=8
+XRB degen vss vss rhigh w=1u l=88u
+
+* off state: pbias to vin, nbias to ground
+XMPOFF pbias en vin vin sg13_hv_pmos w=1u l=0.45u
+XMNOFF nbias enb vss vss sg13_hv_nmos w=1u l=0.45u
+* level start-up: weak pull-up against a copy of the nbias branch
+XMPW st enb vin vin sg13_hv_pmos w=0.5u l=20u
+XMNS st nbias vss vss sg13_hv_nmos w=2u l=2u
+XMNSTOFF st enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* long device limits the kick, so the mirrors start without overshoot
+XMNST pbias st vss vss sg13_hv_nmos w=0.5u l=20u
+
+* vref2 replica of the error amplifier's balance node d3 at a quarter of its current density ratio
+XMPV1 vcasr pbias vin vin sg13_hv_pmos w=4u l=2u
+XMNC vcasr vcasr rc vss sg13_hv_nmos w=2u l=2u
+* 300 kohm puts d3 near 0.3 V at 1 uA
+XRC rc vss vss rhigh w=0.5u l=101u
+XMPV2 xr pbias vin vin sg13_hv_pmos w=4u l=2u
+XMN5R xr vcasr vref2 vss sg13_hv_nmos w=2u l=2u
+XMN3R vref2 xr vss vss sg13_hv_nmos w=3u l=10u
+XCV vref2 vss cap_cmim w=20u l=20u
+
+* soft-start ramp, 1.45 Mohm and 15 pF, 0.4 V in about 7 us at 1.5 V
+XMPR rtop enb vin vin sg13_hv_pmos w=1u l=0.45u
+XRR rtop ramp vss rhigh w=0.5u l=490u
+XCR ramp vss cap_cmim w=100u l=100u
+XMNR ramp enb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* wire-load estimates
+cwire_nbias nbias vss 5f
+cwire_pbias pbias vss 5f
+cwire_st st vss 2f
+.ends
+
+.subckt error_amp vin vss inp ramp inn out nbias pbias
+* tail 8 uA from eight bias units
+XMT tail pbias vin vin sg13_hv_pmos w=32u l=2u ng=8
+* input pair 60 um2 a device for offset, own well at the tail
+XMI1 x inn tail tail sg13_hv_pmos w=20u l=3u ng=2
+XMI2 out inp tail tail sg13_hv_pmos w=20u l=3u ng=2
+* soft-start input beside vref, the lower gate takes the current
+XMI3 out ramp tail tail sg13_hv_pmos w=20u l=3u ng=2
+
+* cascode holds the diode side at d3, so the output balances at the same level
+XMN5 x vcas d3 vss sg13_hv_nmos w=8u l=2u
+* load 120 um2 a device for offset
+XMN3 d3 x vss vss sg13_hv_nmos w=12u l=10u
+XMN4 out x vss vss sg13_hv_nmos w=12u l=10u
+* cascode bias, same density as XMN5 over 300 kohm
+XMPC vcas pbias vin vin sg13_hv_pmos w=4u l=2u
+XMNC vcas vcas rc vss sg13_hv_nmos w=2u l=2u
+XRC rc vss vss rhigh w=0.5u l=101u
+
+* 100 kohm sets the gain near 15 and the output pole above 5 MHz, with no DC current at balance
+XRE out d3 vss rhigh w=0.5u l=34u
+
+* wire-load estimates
+cwire_x x vss 3f
+cwire_d3 d3 vss 3f
+cwire_tail tail vss 3f
+.ends
+
+.subckt booster vin vss ve vref2 gate vout sense en nbias pbias
+* secondary amplifier, 1 uA tail, output vs falls as ve rises
+XMST stail pbias vin vin sg13_hv_pmos w=4u l=2u
+XMS1 vs ve stail stail sg13_hv_pmos w=4u l=2u
+XMS2 vsd vref2 stail stail sg13_hv_pmos w=4u l=2u
+XMS3 vsd vsd vss vss sg13_hv_nmos w=2u l=4u
+XMS4 vs vsd vss vss sg13_hv_nmos w=2u l=4u
+* 1 pF sets the booster pole near 2 kHz and its zero near 200 kHz
+XCS vs vss cap_cmim w=37u l=37u
+
+* subtractor: follower of ve and degenerated sink of vs share 2 uA
+XMI0 vp pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
+XMSF1 vss ve vp vp sg13_hv_pmos w=4u l=1u
+XMSF2 vp vs sf2 vss sg13_hv_nmos w=8u l=2u
+* 150 kohm gives gm2/gm1 near 0.2
+XRSF sf2 vss vss rhigh w=0.5u l=51u
+* replica follower of vref2 at half of 2 uA sets the driver's balance
+XMR0 vpr pbias vin vin sg13_hv_pmos w=4u l=2u
+XMR1 vss vref2 vpr vpr sg13_hv_pmos w=4u l=1u
+
+* driver pair, 8 uA tail, 15 kohm degeneration for the crossover
+XMDT dtail nbias vss vss sg13_hv_nmos w=16u l=2u ng=8
+XMD1 d1 vp s1 vss sg13_hv_nmos w=4u l=1u
+XRD1 s1 dtail vss rhigh w=0.5u l=5u
+XMD2 d2 vpr s2 vss sg13_hv_nmos w=4u l=1u
+XRD2 s2 dtail vss rhigh w=0.5u l=5u
+XMD3 d1 d1 vin vin sg13_hv_pmos w=8u l=2u
+XMD4 d2 d2 vin vin sg13_hv_pmos w=8u l=2u
+* sensed load current adds to the tail, so pull-up and pull-down grow together
+XMSN sense sense vss vss sg13_hv_nmos w=4u l=1u
+XMSN2 dtail sense vss vss sg13_hv_nmos w=4u l=1u
+
+* pull-up, 4x mirror
+XMUP gate d1 vin vin sg13_hv_pmos w=32u l=2u ng=4
+* pull-down, 4x mirror through the NMOS current buffer
+XMD5 d5 d2 vin vin sg13_hv_pmos w=8u l=2u
+XMD6 d5 d5 vss vss sg13_hv_nmos w=4u l=2u
+XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
+XMCGN gate vbn cbn vss sg13_hv_nmos w=32u l=1u ng=4
+* 10 pF from vout into the buffer's ground-referred source node
+XCC vout cbn cap_cmim w=82u l=82u
+* buffer bias, same density as XMCGN over 240 kohm for about 0.2 V at cbn
+XMPB vbn pbias vin vin sg13_hv_pmos w=4u l=2u
+XMBN vbn vbn rbn vss sg13_hv_nmos w=2u l=1u
+XRBN rbn vss vss rhigh w=0.5u l=80u
+
+* enable clamp
+XMCL gate en vin vin sg13_hv_pmos w=2u l=0.45u
+* release delay: the clamp stays on 0.5 to 1.5 us after the bias is up, while Cc charges
+XMRS rel pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
+XMRK rel nbias vss vss sg13_hv_nmos w=0.5u l=2u
+XCRL rel vss cap_cmim w=26u l=26u
+XMRD vss en rel rel sg13_hv_pmos w=1u l=0.45u
+XMCL2 gate rel vin vin sg13_hv_pmos w=2u l=0.45u
+
+* wire-load estimates
+cwire_vs vs vss 3f
+cwire_vp vp vss 3f
+cwire_vpr vpr vss 3f
+cwire_d1 d1 vss 5f
+cwire_d2 d2 vss 3f
+cwire_d5 d5 vss 5f
+cwire_cbn cbn vss 10f
+cwire_dtail dtail vss 3f
+cwire_gate gate vss 20f
+.ends
+}
+
+# WRITE
+dict for {cell data} [parse $netlist] {
+    set ports [dict get $data ports]
+    foreach {ext text} [list sch [schematic $cell $ports [dict get $data rows]] sym [symbol $cell $ports]] {
+        set f [open [file join $dir $cell.$ext] w]
+        puts -nonewline $f $text
+        close $f
+    }
+}
