@@ -9,7 +9,7 @@ Loop unstable, both high-impedance nodes integrating
 The first closed loop crossed over at 4 to 10 MHz with a negative phase margin at 0, 1 and 10 mA.
 
 - Cause: the error amplifier's output ve was a bare high-impedance node (tens of megohms against about 0.1 pF), so its pole sat far below crossover, next to the gate pole that the current buffer makes dominant. Two integrators in the loop give 180 degrees of lag.
-- Fix: a 100 kohm rhigh from ve to the diode-side node d3 of the error amplifier's load sets its gain near 15 and moves the ve pole above 5 MHz. The resistor carries no current at balance, because d3 and ve sit at the same level, so it costs no offset. The driver pair got 15 kohm of source degeneration. The crossover fell to 0.7 MHz at tt with 65 degrees or more.
+- Fix: a 100 kohm rhigh from ve to the diode-side node d3 (now named bal) of the error amplifier's load sets its gain near 6 and moves the ve pole above 5 MHz. The resistor carries no current at balance, because d3 and ve sit at the same level, so it costs no offset. The driver pair got 15 kohm of source degeneration. The crossover fell to 0.7 MHz at tt with 65 degrees or more.
 
 Regulator latched at 10 mA by the sensed current
 ------------------------------------------------
@@ -50,3 +50,44 @@ At enable the output jumped to 0.54 V within 100 ns and then settled onto the so
 
 - Cause: the start-up device pulled pbias to 0.2 V, so every mirror and nbias overshot and the driver's pull-down grabbed the gate. With a weaker start-up a smaller spike remained (0.27 V). The 10 pF Cc charged from 0 V through the buffer, and that charge came out of the gate.
 - Fix: a start-up device of 0.5/20 um, and a second gate clamp that is released about 1 us after the bias is up (a 1 uA source into 4 pF), so that Cc charges from the clamp. The output now stays below 15 mV until the ramp takes it up.
+
+Output error over 3 % under mismatch
+------------------------------------
+
+The first output_error run (30 samples at tt) gave a spread of -4.1 to +3.7 % at three sigma.
+
+- Cause: the gain resistor ran from ve to d3, the error amplifier's own balance node, while the booster pinned ve to vref2, a replica of d3 in the bias block. The random difference between d3 and vref2 (7 to 8 mV sigma, 17 mV in the worst sample) drove a DC current through the resistor, which the input pair had to supply as offset. An op run of 30 seeds at tt, 1 mA gave 1.12 % sigma.
+- First fix, dropped: the resistor ran from ve to vref2 instead. The sigma fell to 0.65 %, but at start-up the saturated error amplifier pulled its whole output current out of vref2, whose replica can source only 1 uA. vref2 fell to 0.04 V, the secondary amplifier lost its reference, and the output at ss, -20 C took 26 us to start.
+- Fix: vref2 is now the error amplifier's balance node itself (port bal), and the gain resistor returns to it inside the amplifier. The booster pins ve at the amplifier's exact balance, so no replica mismatch drives the resistor, and the node is stiff enough for start-up. The replica in the bias block is gone. The op run of 30 seeds gave 0.72 % sigma and -0.17 % mean.
+
+Start-up device left on at 2.0 V
+--------------------------------
+
+At ss, -20 C and 2.0 V the bias current was 27 % above its value at 1.5 V, and the rejection at 100 kHz was only -18.6 dB at every load.
+
+- Cause: the start-up comparator's pull-up (0.5/20 um, gate at ground) runs in strong inversion, and at 2.0 V its current exceeded what the nbias copy could sink at ss, -20 C. The comparator output stayed high at 1.05 V, and the start-up device fed a current set by the input voltage into pbias.
+- Fix: a pull-up of 0.3/60 um against a nbias copy twice as wide. The comparator output now stays below 10 mV at every corner and input, and the rejection at ss, -20 C, 2.0 V is -43.5 dB.
+
+Enable clamp released too late at ss, -20 C
+-------------------------------------------
+
+The second gate clamp held the gate at vin for 12 us after enable at ss, -20 C. The error amplifier and booster wound up meanwhile, and the output overshot to 1.42 V on release (18 %).
+
+- Cause: a 1 uA source into 4 pF, which at ss, -20 C runs at half its current, took 12 us to lift the clamp's gate to within a threshold of vin.
+- Fix: 2 uA into 1 pF. The clamp now releases 0.5 to 1.5 us after the bias is up, and no corner overshoots at start-up.
+
+Resonance of the current buffer's local loop
+--------------------------------------------
+
+The loop gain at 2.0 V and 1 mA showed a sharp peak near 9 MHz, 1.6 dB below unity at ss, -20 C after the changes above. An earlier version crossed unity there and oscillated at 7 MHz in a 1 ns transient.
+
+- Cause: the local loop from vout through Cc, the current buffer and the gate back to vout has a complex pole pair whose quality rises with the pass device's gm over the buffer's gm. At 1 mA the pass device is near its weak-inversion gm, while the buffer still runs at its idle 16 uA, and its 32/1 um device sat in moderate inversion.
+- Fix: a 96/1 um buffer device, in weak inversion at the same current. The worst peak fell to -6.8 dB, with no change in phase margin or rejection. A smaller Cc made the peak worse, since it raises the outer loop's gain.
+
+Operating point with the regulator disabled
+-------------------------------------------
+
+With en low, ngspice's operating point failed at every corner, and every transient bench started from ngspice's transient fallback.
+
+- Cause: the release node of the second gate clamp was discharged by a PMOS with its well at that node, which stops conducting a threshold above ground, so the node was defined only by leakage. The same discharge left the clamp only partly on at the next enable when vin was 1.5 V.
+- Fix: an NMOS discharge driven by a local enable inverter in the booster. The operating point with en low now converges at tt, ss and ff at 27 and 85 C, except tt at 2.0 V. At -20 C nodes with no enable switch, among them the secondary amplifier's tail and the error amplifier's tail and output, stay defined only by leakage and the operating point still fails, so those runs start from the transient fallback, as signoff's notes say. Off-state switches on those nodes would close this. A trial pull-down on the secondary amplifier's tail moved the failure to the error amplifier at ss, -20 C.

@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR1
      - ve and vref2 at 0.5 V, or at a diode-mirror balance of 0.85 V at ss, -20 C, leave no room for a PMOS pair or follower sensing them at 1.5 V in.
      - blocks regulation at ss_cold
-     - The error amplifier's load is a mirror whose diode side is held at d3 by a cascode, so its output balances at d3 (0.23 V at tt). vref2 is a replica of d3 in the bias block. No branch stacks two gate-source drops.
+     - The error amplifier's load is a mirror whose diode side is held at its node bal by a cascode, so its output balances at bal (0.23 V at tt, 0.18 to 0.33 V over corners). vref2 is bal itself (see DR14). No branch stacks two gate-source drops.
      - regulation and load_reg at ss_cold, 1.5 V; the regulation bench prints ve and vref2
    * - DR2
      - The gate follows the input to only about 30 % at 100 kHz at no load, and a gate-to-vin capacitor lowers the split pole.
@@ -55,17 +55,17 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR9
      - A beta multiplier can rest at zero current, and a failed operating point silently becomes a transient, so a dead regulator could pass an ac bench.
      - false pass in psr_100k and phase_margin
-     - The start-up acts on levels whenever en is high. The ac benches print vout, gate and the bias resistor's voltage of their operating point and turn a bad one into a failing figure. A planted fault disables the start-up.
-     - the psr and stability benches' operating-point guard; the start-up fault
+     - The start-up acts on levels whenever en is high. The ac benches first run a transient from en, then require the operating point to agree with it (vout within 5 mV, the bias resistor's voltage within 10 %) and to lie in the regulation window. Otherwise they print a failing figure. With the start-up disabled, op alone still finds a live regulator and gives -44 dB at tt, which the guard turns into a failure.
+     - the psr and stability benches' guard; the planted start-up fault, which must fail psr_100k
    * - DR10
      - A 90 ns freeze allowance is no lag budget. The droop on a 9.9 mA/us ramp needs an equivalent crossover of 2.7 MHz.
      - blocks undershoot
-     - Class-AB gate drive from the output error, and the current buffer's direct path from vout to the gate.
+     - A push-pull gate driver from the output error, and the current buffer's direct path from vout to the gate. The driver is class A with a 4x mirror: 16 uA each way at rest and at most 32 uA at tt, about 20 uA at ss_cold, so the 30 uA sink that the plan asked for is not met at ss_cold. The undershoot is carried by the current buffer, and a class-AB driver is still open.
      - undershoot at every corner, and the step back in load_step
    * - DR11
      - The offset budget left out the load's mismatch and the systematic offset of pinning ve away from balance.
      - risks output_error
-     - Input pair 60 um2 and load 120 um2 a device. The load balances at d3 by construction and vref2 is its replica.
+     - Input pair 60 um2 and load 120 um2 a device. The load balances at bal by construction, and the booster pins ve at bal itself (DR14).
      - output_error, 30 samples at every corner
    * - DR12
      - About 170 ngspice runs, 90 of them mismatch transients, threaten the 30-minute CI aim.
@@ -77,6 +77,11 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - blocks psr_100k
      - An NMOS common-gate buffer on the pull-down side, with its source node held near 0.2 V from a ground-referred bias. The plan chose PMOS because the gate falls to 0.25 V at 10 mA. There the NMOS buffer leaves saturation and acts as a resistor in series with Cc, while the output pole is high. This change of the architecture has not had an independent review.
      - psr_100k at every corner; phase_margin and regulation at 10 mA, ss_cold
+   * - DR14
+     - Found in simulation of the first cut. A replica of the balance node in the bias block differs from the error amplifier's own by 7 to 8 mV sigma, which the gain resistor turns into offset (1.12 % sigma at vout). Tying the resistor to the replica instead let a saturated amplifier pull the replica down at start-up.
+     - blocks output_error, risks startup_time
+     - vref2 is the error amplifier's balance node bal, a new port of error_amp, and the bias block no longer makes vref2. This change of the architecture has not had an independent review.
+     - output_error at every corner; startup at ss_cold
    * - C1
      - The specification binds the rejection on the extracted core, but the psr bench runs the schematic leaves, so the row would pass before layout and keep passing after it.
      - false pass in psr_100k

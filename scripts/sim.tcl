@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set config signoff/hogtide.toml
-set benches {regulation psr stability load_step quiescent startup}
+set benches {regulation psr stability load_step load_reg output_error quiescent startup}
 if {$argc > 0} { set benches $argv }
 if {![file isfile $config]} { puts stderr "sim: missing $config"; exit 1 }
 

@@ -7,8 +7,8 @@ set directions {
     pass_device {vin inout gate in vout out sense out}
     divider {vout in vss inout vfb out}
     output_cap {vout inout vss inout}
-    bias {vin inout vss inout en in nbias out pbias out vref2 out ramp out}
-    error_amp {vin inout vss inout inp in ramp in inn in out out nbias in pbias in}
+    bias {vin inout vss inout en in nbias out pbias out ramp out}
+    error_amp {vin inout vss inout inp in ramp in inn in out out bal out nbias in pbias in}
     booster {vin inout vss inout ve in vref2 in gate out vout in sense in en in nbias in pbias in}
 }
 
@@ -296,7 +296,7 @@ XRB2 b1 vss vss rhigh w=10u l=59u
 XC vout vss cap_cmim w=73u l=73u m=25
 .ends
 
-.subckt bias vin vss en nbias pbias vref2 ramp
+.subckt bias vin vss en nbias pbias ramp
 * enable inverter, minimum devices
 XMIP enb en vin vin sg13_hv_pmos w=1u l=0.45u
 XMIN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -310,22 +310,12 @@ XRB degen vss vss rhigh w=1u l=88u
 * off state: pbias to vin, nbias to ground
 XMPOFF pbias en vin vin sg13_hv_pmos w=1u l=0.45u
 XMNOFF nbias enb vss vss sg13_hv_nmos w=1u l=0.45u
-* level start-up: weak pull-up against a copy of the nbias branch
-XMPW st enb vin vin sg13_hv_pmos w=0.5u l=20u
-XMNS st nbias vss vss sg13_hv_nmos w=2u l=2u
+* level start-up: a pull-up of 0.3 uA or less at 2.0 V against twice the nbias branch
+XMPW st enb vin vin sg13_hv_pmos w=0.3u l=60u
+XMNS st nbias vss vss sg13_hv_nmos w=4u l=2u
 XMNSTOFF st enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * long device limits the kick, so the mirrors start without overshoot
 XMNST pbias st vss vss sg13_hv_nmos w=0.5u l=20u
-
-* vref2 replica of the error amplifier's balance node d3 at a quarter of its current density ratio
-XMPV1 vcasr pbias vin vin sg13_hv_pmos w=4u l=2u
-XMNC vcasr vcasr rc vss sg13_hv_nmos w=2u l=2u
-* 300 kohm puts d3 near 0.3 V at 1 uA
-XRC rc vss vss rhigh w=0.5u l=101u
-XMPV2 xr pbias vin vin sg13_hv_pmos w=4u l=2u
-XMN5R xr vcasr vref2 vss sg13_hv_nmos w=2u l=2u
-XMN3R vref2 xr vss vss sg13_hv_nmos w=3u l=10u
-XCV vref2 vss cap_cmim w=20u l=20u
 
 * soft-start ramp, 1.45 Mohm and 15 pF, 0.4 V in about 7 us at 1.5 V
 XMPR rtop enb vin vin sg13_hv_pmos w=1u l=0.45u
@@ -339,7 +329,7 @@ cwire_pbias pbias vss 5f
 cwire_st st vss 2f
 .ends
 
-.subckt error_amp vin vss inp ramp inn out nbias pbias
+.subckt error_amp vin vss inp ramp inn out bal nbias pbias
 * tail 8 uA from eight bias units
 XMT tail pbias vin vin sg13_hv_pmos w=32u l=2u ng=8
 * input pair 60 um2 a device for offset, own well at the tail
@@ -348,22 +338,21 @@ XMI2 out inp tail tail sg13_hv_pmos w=20u l=3u ng=2
 * soft-start input beside vref, the lower gate takes the current
 XMI3 out ramp tail tail sg13_hv_pmos w=20u l=3u ng=2
 
-* cascode holds the diode side at d3, so the output balances at the same level
-XMN5 x vcas d3 vss sg13_hv_nmos w=8u l=2u
+* cascode holds the diode side at bal, so the output balances at the same level, which the booster takes as vref2
+XMN5 x vcas bal vss sg13_hv_nmos w=8u l=2u
 * load 120 um2 a device for offset
-XMN3 d3 x vss vss sg13_hv_nmos w=12u l=10u
+XMN3 bal x vss vss sg13_hv_nmos w=12u l=10u
 XMN4 out x vss vss sg13_hv_nmos w=12u l=10u
 * cascode bias, same density as XMN5 over 300 kohm
 XMPC vcas pbias vin vin sg13_hv_pmos w=4u l=2u
 XMNC vcas vcas rc vss sg13_hv_nmos w=2u l=2u
 XRC rc vss vss rhigh w=0.5u l=101u
-
-* 100 kohm sets the gain near 15 and the output pole above 5 MHz, with no DC current at balance
-XRE out d3 vss rhigh w=0.5u l=34u
+* 100 kohm to bal sets the gain near 6 and the output pole above 5 MHz; at balance it carries only the booster's offset
+XRE out bal vss rhigh w=0.5u l=34u
 
 * wire-load estimates
 cwire_x x vss 3f
-cwire_d3 d3 vss 3f
+cwire_bal bal vss 3f
 cwire_tail tail vss 3f
 .ends
 
@@ -405,10 +394,11 @@ XMUP gate d1 vin vin sg13_hv_pmos w=32u l=2u ng=4
 XMD5 d5 d2 vin vin sg13_hv_pmos w=8u l=2u
 XMD6 d5 d5 vss vss sg13_hv_nmos w=4u l=2u
 XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
-XMCGN gate vbn cbn vss sg13_hv_nmos w=32u l=1u ng=4
+* wide buffer device in weak inversion, for gm that damps its local loop at 1 mA
+XMCGN gate vbn cbn vss sg13_hv_nmos w=96u l=1u ng=12
 * 10 pF from vout into the buffer's ground-referred source node
 XCC vout cbn cap_cmim w=82u l=82u
-* buffer bias, same density as XMCGN over 240 kohm for about 0.2 V at cbn
+* buffer bias over 240 kohm, 0.15 to 0.27 V at cbn over corners
 XMPB vbn pbias vin vin sg13_hv_pmos w=4u l=2u
 XMBN vbn vbn rbn vss sg13_hv_nmos w=2u l=1u
 XRBN rbn vss vss rhigh w=0.5u l=80u
@@ -419,7 +409,10 @@ XMCL gate en vin vin sg13_hv_pmos w=2u l=0.45u
 XMRS rel pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMRK rel nbias vss vss sg13_hv_nmos w=0.5u l=2u
 XCRL rel vss cap_cmim w=26u l=26u
-XMRD vss en rel rel sg13_hv_pmos w=1u l=0.45u
+XMRD rel enb vss vss sg13_hv_nmos w=1u l=0.45u
+* local enable inverter for the discharge, minimum devices
+XMEP enb en vin vin sg13_hv_pmos w=1u l=0.45u
+XMEN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMCL2 gate rel vin vin sg13_hv_pmos w=2u l=0.45u
 
 * wire-load estimates

@@ -1,0 +1,43 @@
+Output change of the regulator from 0.1 to 10 mA
+.include spice/hogtide.spice
+
+* SOURCES
+vsupply source_vin 0 {vdd}
+rsupply source_vin wire_vin 0.5
+lsupply wire_vin vin 1n
+venable source_en 0 pwl(0 0 1u 0 1.1u {vdd})
+renable source_en en 1k
+vreference source_vref 0 {vref}
+rreference source_vref vref 1k
+creference vref 0 1p
+
+* LOAD
+* 0.1 mA to 40 us and 10 mA from 41 us, given in volts for amperes.
+* The load fades below 0.1 V, as an electronic load's compliance does, so it can't pull vout below ground before start-up.
+vprogram load_program 0 pwl(0 0.1m 40u 0.1m 41u 10m)
+bload vout 0 i=v(load_program)*tanh(v(vout)/20m)
+
+xdut vin 0 vout en vref hogtide
+
+.options method=gear reltol=1e-4
+.save v(vout)
+
+.control
+set num_threads=1
+
+* START-UP AND STEP
+* en rises at 1 us. ss_cold settles by about 28 us, and by about 5 us after the step.
+tran 10n 60u
+
+* FIGURES
+let time_end = time[length(time) - 1]
+if time_end < 59.99u
+  echo "load_reg: the transient stopped at $&time_end s, before the end of the window 58 to 60 us"
+else
+  meas tran vout_light avg v(vout) from=38u to=40u
+  meas tran vout_heavy avg v(vout) from=58u to=60u
+  let regulation = 1000*abs(vout_light - vout_heavy)
+  echo "load_regulation_mv = $&regulation"
+end
+.endc
+.end

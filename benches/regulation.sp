@@ -1,0 +1,40 @@
+Output voltage of the regulator after start-up
+.include spice/hogtide.spice
+
+* SOURCES
+vsupply source_vin 0 {vdd}
+rsupply source_vin wire_vin 0.5
+lsupply wire_vin vin 1n
+venable source_en 0 pwl(0 0 1u 0 1.1u {vdd})
+renable source_en en 1k
+vreference source_vref 0 {vref}
+rreference source_vref vref 1k
+creference vref 0 1p
+
+* LOAD
+* The load fades below 0.1 V, as an electronic load's compliance does, so it can't pull vout below ground before start-up.
+bload vout 0 i={iload}*tanh(v(vout)/20m)
+
+xdut vin 0 vout en vref hogtide
+
+.options method=gear reltol=1e-4
+.save v(vout) v(xdut.ve) v(xdut.vref2)
+
+.control
+set num_threads=1
+
+* START-UP
+* en rises at 1 us. The last 2 us are the settled window, which ss_cold reaches by about 28 us.
+tran 10n 40u
+
+* FIGURES
+let time_end = time[length(time) - 1]
+if time_end < 39.99u
+  echo "regulation: the transient stopped at $&time_end s, before the window 38 to 40 us"
+else
+  meas tran vout_v avg v(vout) from=38u to=40u
+  meas tran ve_v avg v(xdut.ve) from=38u to=40u
+  meas tran vref2_v avg v(xdut.vref2) from=38u to=40u
+end
+.endc
+.end
