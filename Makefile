@@ -1,7 +1,10 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: netlists sim test check clean
+.PHONY: schematics netlists sim test check clean
+
+schematics:
+	tclsh xschem/place.tcl
 
 netlists:
 	tclsh scripts/netlist.tcl

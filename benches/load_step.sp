@@ -27,7 +27,7 @@ set num_threads=1
 
 * START-UP AND STEPS
 * en rises at 1 us, and ss_cold settles by about 28 us.
-* Steps of 5 ns, not 10 ns: gear damps the loop's ringing near 9 MHz, and 10 ns reads the undershoot 3 mV low.
+* Steps of 5 ns, because gear at 10 ns damps fast ringing and reads the undershoot low.
 tran 5n 66u
 
 * FIGURES

@@ -9,7 +9,7 @@ Loop unstable, both high-impedance nodes integrating
 The first closed loop crossed over at 4 to 10 MHz with a negative phase margin at 0, 1 and 10 mA.
 
 - Cause: the error amplifier's output ve was a bare high-impedance node (tens of megohms against about 0.1 pF), so its pole sat far below crossover, next to the gate pole that the current buffer makes dominant. Two integrators in the loop give 180 degrees of lag.
-- Fix: a 100 kohm rhigh from ve to the diode-side node d3 (now named bal) of the error amplifier's load sets its gain near 6 and moves the ve pole above 5 MHz. The resistor carries no current at balance, because d3 and ve sit at the same level, so it costs no offset. The driver pair got 15 kohm of source degeneration. The crossover fell to 0.7 MHz at tt with 65 degrees or more.
+- Fix: a 100 kohm rhigh from ve to the diode-side node d3 (now named bal) of the error amplifier's load holds its gain near 5 dB and moves the ve pole far above crossover. The resistor carries no current at balance, because d3 and ve sit at the same level, so it costs no offset. The driver pair got 15 kohm of source degeneration. The crossover fell to 0.7 MHz at tt with 65 degrees or more.
 
 Regulator latched at 10 mA by the sensed current
 ------------------------------------------------

@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR4
      - A pass device sized only at ss, -20 C needs 0.43 V of drop at ss, 85 C.
      - risks regulation at 10 mA
-     - The device gives 11 mA at ss, -20 C and 9.6 mA at ss, 85 C at 1200 um with the gate at 0.25 V, and is drawn 1400 um wide for margin.
+     - At 1400/0.45 um the device carries 13.0 mA at ss, -20 C and 13.2 mA at ss, 85 C with the gate at 0.25 V and 0.3 V across it, 30 % over 10 mA. This device model loses no drive when hot at that point, unlike the plan's estimate.
      - regulation and load_regulation at -20 and 85 C, every corner
    * - DR5
      - A sensed load current fed into the pull-down alone closes a positive loop through the pass device.
@@ -60,12 +60,12 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR10
      - A 90 ns freeze allowance is no lag budget. The droop on a 9.9 mA/us ramp needs an equivalent crossover of 2.7 MHz.
      - blocks undershoot
-     - A push-pull gate driver from the output error, and the current buffer's direct path from vout to the gate. The driver is class A with a 4x mirror: 16 uA each way at rest and at most 32 uA at tt, about 20 uA at ss_cold, so the 30 uA sink that the plan asked for is not met at ss_cold. The undershoot is carried by the current buffer, and a class-AB driver is still open.
+     - A push-pull gate driver from the output error, and the current buffer's direct path from vout to the gate. The driver is class A with a 4x mirror: about 12 uA each way at rest at tt, and at most 24 uA at tt and 15 uA at ss_cold with no load, so the 30 uA sink that the plan asked for is not met. The undershoot is carried by the current buffer, and a class-AB driver is still open.
      - undershoot at every corner, and the step back in load_step
    * - DR11
      - The offset budget left out the load's mismatch and the systematic offset of pinning ve away from balance.
      - risks output_error
-     - Input pair 60 um2 and load 120 um2 a device. The load balances at bal by construction, and the booster pins ve at bal itself (DR14).
+     - Input pair 60 um2 and load 120 um2 a device. The load balances at bal by construction, and the booster pins ve at bal itself (DR14). The error amplifier's own gain is only about 5 dB, held low by its gain resistor for stability, and the booster adds 26 to 35 dB at DC, where the plan asked for 40 dB in the amplifier. The output error is met in the mismatch runs.
      - output_error, 30 samples at every corner
    * - DR12
      - About 170 ngspice runs, 90 of them mismatch transients, threaten the 30-minute CI aim.

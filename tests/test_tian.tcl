@@ -1,4 +1,3 @@
-# Tests of the Tian loop-gain measurement in benches/stability.sp on loops with a known answer.
 package require tcltest
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

@@ -275,7 +275,7 @@ proc symbol {cell ports} {
 # NETLIST
 set netlist {
 .subckt pass_device vin gate vout sense
-* 11 mA at ss, -20 C and 9.6 mA at ss, 85 C with the gate at 0.25 V and 0.3 V across it were measured at W=1200u; 1400u leaves margin
+* 13.0 mA at ss, -20 C and 13.2 mA at ss, 85 C with the gate at 0.25 V and 0.3 V across it, 30 % over 10 mA
 XMP vout gate vin vin sg13_hv_pmos w=1400u l=0.45u ng=140
 * sense copy at 1:4700, a few uA at full load so the driver bias grows with load
 XMS sense gate vin vin sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -300,7 +300,7 @@ XC vout vss cap_cmim w=73u l=73u m=25
 * enable inverter, minimum devices
 XMIP enb en vin vin sg13_hv_pmos w=1u l=0.45u
 XMIN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
-* beta multiplier, 1 uA a branch: mirror ratio 8 in weak inversion over 120 kohm
+* beta multiplier, mirror ratio 8 in weak inversion over 125 kohm, 0.74 uA a branch at tt
 XMPA nbias pbias vin vin sg13_hv_pmos w=4u l=2u
 XMNA nbias nbias vss vss sg13_hv_nmos w=2u l=2u
 XMPB pbias pbias vin vin sg13_hv_pmos w=4u l=2u
@@ -310,11 +310,11 @@ XRB degen vss vss rhigh w=1u l=88u
 * off state: pbias to vin, nbias to ground
 XMPOFF pbias en vin vin sg13_hv_pmos w=1u l=0.45u
 XMNOFF nbias enb vss vss sg13_hv_nmos w=1u l=0.45u
-* level start-up: a pull-up of 0.3 uA or less at 2.0 V against twice the nbias branch
+* level start-up: a weak pull-up against twice the nbias branch, off at every corner up to 2.0 V
 XMPW st enb vin vin sg13_hv_pmos w=0.3u l=60u
 XMNS st nbias vss vss sg13_hv_nmos w=4u l=2u
 XMNSTOFF st enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-* long device limits the kick, so the mirrors start without overshoot
+* long device limits the start-up kick
 XMNST pbias st vss vss sg13_hv_nmos w=0.5u l=20u
 
 * soft-start ramp, 1.45 Mohm and 15 pF, 0.4 V in about 7 us at 1.5 V
@@ -330,7 +330,7 @@ cwire_st st vss 2f
 .ends
 
 .subckt error_amp vin vss inp ramp inn out bal nbias pbias
-* tail 8 uA from eight bias units
+* tail of eight bias units, 5.9 uA at tt
 XMT tail pbias vin vin sg13_hv_pmos w=32u l=2u ng=8
 * input pair 60 um2 a device for offset, own well at the tail
 XMI1 x inn tail tail sg13_hv_pmos w=20u l=3u ng=2
@@ -347,7 +347,7 @@ XMN4 out x vss vss sg13_hv_nmos w=12u l=10u
 XMPC vcas pbias vin vin sg13_hv_pmos w=4u l=2u
 XMNC vcas vcas rc vss sg13_hv_nmos w=2u l=2u
 XRC rc vss vss rhigh w=0.5u l=101u
-* 100 kohm to bal sets the gain near 6 and the output pole above 5 MHz; at balance it carries only the booster's offset
+* 100 kohm to bal holds the gain near 5 dB and the output pole far above crossover; at balance it carries only the booster's offset
 XRE out bal vss rhigh w=0.5u l=34u
 
 * wire-load estimates
@@ -357,26 +357,26 @@ cwire_tail tail vss 3f
 .ends
 
 .subckt booster vin vss ve vref2 gate vout sense en nbias pbias
-* secondary amplifier, 1 uA tail, output vs falls as ve rises
+* secondary amplifier, one-unit tail, output vs falls as ve rises
 XMST stail pbias vin vin sg13_hv_pmos w=4u l=2u
 XMS1 vs ve stail stail sg13_hv_pmos w=4u l=2u
 XMS2 vsd vref2 stail stail sg13_hv_pmos w=4u l=2u
 XMS3 vsd vsd vss vss sg13_hv_nmos w=2u l=4u
 XMS4 vs vsd vss vss sg13_hv_nmos w=2u l=4u
-* 1 pF sets the booster pole near 2 kHz and its zero near 200 kHz
+* 1 pF puts the booster's pole at 1.4 to 10 kHz and its zero at 80 to 190 kHz, below crossover
 XCS vs vss cap_cmim w=37u l=37u
 
-* subtractor: follower of ve and degenerated sink of vs share 2 uA
+* subtractor: follower of ve and degenerated sink of vs share two units
 XMI0 vp pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMSF1 vss ve vp vp sg13_hv_pmos w=4u l=1u
 XMSF2 vp vs sf2 vss sg13_hv_nmos w=8u l=2u
-* 150 kohm gives gm2/gm1 near 0.2
+* 150 kohm cuts the sink's gm to a fraction of the follower's
 XRSF sf2 vss vss rhigh w=0.5u l=51u
-* replica follower of vref2 at half of 2 uA sets the driver's balance
+* replica follower of vref2 at one unit, half the subtractor's, sets the driver's balance
 XMR0 vpr pbias vin vin sg13_hv_pmos w=4u l=2u
 XMR1 vss vref2 vpr vpr sg13_hv_pmos w=4u l=1u
 
-* driver pair, 8 uA tail, 15 kohm degeneration for the crossover
+* driver pair, eight-unit tail, 15 kohm degeneration for the crossover
 XMDT dtail nbias vss vss sg13_hv_nmos w=16u l=2u ng=8
 XMD1 d1 vp s1 vss sg13_hv_nmos w=4u l=1u
 XRD1 s1 dtail vss rhigh w=0.5u l=5u
@@ -398,14 +398,14 @@ XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
 XMCGN gate vbn cbn vss sg13_hv_nmos w=96u l=1u ng=12
 * 10 pF from vout into the buffer's ground-referred source node
 XCC vout cbn cap_cmim w=82u l=82u
-* buffer bias over 240 kohm, 0.15 to 0.27 V at cbn over corners
+* buffer bias over 240 kohm, 0.15 to 0.32 V at cbn over corners
 XMPB vbn pbias vin vin sg13_hv_pmos w=4u l=2u
 XMBN vbn vbn rbn vss sg13_hv_nmos w=2u l=1u
 XRBN rbn vss vss rhigh w=0.5u l=80u
 
 * enable clamp
 XMCL gate en vin vin sg13_hv_pmos w=2u l=0.45u
-* release delay: the clamp stays on 0.5 to 1.5 us after the bias is up, while Cc charges
+* release delay: the clamp stays on about 1 us after the bias is up, while Cc charges
 XMRS rel pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMRK rel nbias vss vss sg13_hv_nmos w=0.5u l=2u
 XCRL rel vss cap_cmim w=26u l=26u
