@@ -3,42 +3,17 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set deck $here/cases/tian_known_loop.sp
-set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set count 0
 
-# A file's text.
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+source [file join $here deck_lib.tcl]
 
-# A copy of the known-loop deck with each {old new} line replaced; returns its path.
-# A line that is not found is an error, so the copy can't silently equal the original.
+# A copy of the known-loop deck with each {old new} line replaced.
 proc variant {changes} {
-    set text [slurp $::deck]
-    foreach {old new} $changes {
-        set at [string first "\n$old\n" $text]
-        if {$at < 0} { error "variant: no line '$old' in $::deck" }
-        set text [string replace $text [expr {$at + 1}] [expr {$at + [string length $old]}] $new]
-    }
-    set path [file join $::tmp tian-test-[pid]-[incr ::count].sp]
-    set f [open $path w]; puts -nonewline $f $text; close $f
-    return $path
+    deck_variant $::deck $changes tian
 }
 
-# Runs ngspice on a deck; returns its figures (lines 'name = number') as a dict.
-# A missing deck, a failed run or a missing figure is an error.
+# The deck's figures; a missing gain or margin is an error.
 proc figures {path} {
-    if {![file isfile $path]} { error "$path: no such deck" }
-    if {[catch {exec ngspice -b $path 2>@1} out]} { error "ngspice failed on $path: $out" }
-    set result {}
-    foreach line [split $out \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
+    set result [deck_figures $path]
     foreach name {gain_1hz_db phase_margin_deg} {
         if {![dict exists $result $name]} { error "$path: no figure $name" }
     }

@@ -1,0 +1,38 @@
+# A file's text.
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# A copy of $deck with each {old new} line replaced, in the temporary folder; returns its path.
+# A line that is not found is an error, so the copy can't silently equal the original.
+proc deck_variant {deck changes prefix} {
+    set text [slurp $deck]
+    foreach {old new} $changes {
+        set at [string first "\n$old\n" $text]
+        if {$at < 0} { error "variant: no line '$old' in $deck" }
+        set text [string replace $text [expr {$at + 1}] [expr {$at + [string length $old]}] $new]
+    }
+    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set path [file join $tmp $prefix-test-[pid]-[incr ::deck_count].sp]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+set deck_count 0
+
+# Runs ngspice on a deck; returns its figures as a dict.
+# A figure is a line starting 'name = number', as echo and meas print them.
+# A missing deck or a failed run is an error.
+proc deck_figures {path} {
+    if {![file isfile $path]} { error "$path: no such deck" }
+    if {[catch {exec ngspice -b $path 2>@1} out]} { error "ngspice failed on $path: $out" }
+    set result {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)(\s|$)} $line -> name value] && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}

@@ -1,0 +1,171 @@
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases $here/cases
+
+source [file join $here deck_lib.tcl]
+
+# A copy of the case deck measure_$case.sp with each {old new} line replaced.
+proc variant {case changes} {
+    deck_variant $::cases/measure_$case.sp $changes measure
+}
+
+proc figures {path} {
+    deck_figures $path
+}
+
+# The names out of the given ones that are figures in a result.
+proc printed {result names} {
+    set found {}
+    foreach name $names {
+        if {[dict exists $result $name]} { lappend found $name }
+    }
+    return $found
+}
+
+proc close_to {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance}
+}
+
+# The FIGURES section of a deck, up to its .endc.
+proc measure_section {path} {
+    set text [slurp $path]
+    set from [string first "* FIGURES\n" $text]
+    set to [string first "\n.endc\n" $text $from]
+    if {$from < 0 || $to < 0} { error "$path: no section from '* FIGURES' to '.endc'" }
+    return [string range $text $from $to]
+}
+
+# STARTUP
+set known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.2 16u 1.26 22u 1.2)"
+
+test startup-known {a ramp 10.5 us after en with a 5 % peak reads as both} -body {
+    set result [figures $cases/measure_startup.sp]
+    list [close_to [dict get $result startup_us] 10.5 0.02] [close_to [dict get $result overshoot_pct] 5 0.01]
+} -result {1 1}
+test startup-larger-peak-second {the larger of two peaks sets the overshoot} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.2 16u 1.23 18u 1.2 20u 1.26 24u 1.2)"]]
+    close_to [dict get [figures $path] overshoot_pct] 5 0.01
+} -cleanup { file delete -force $path } -result 1
+test startup-before-enable {a vout pulse before en is not the start-up} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 0.2u 1.2 0.5u 1.2 0.7u 0 4u 0 14u 1.2 16u 1.26 22u 1.2)"]]
+    close_to [dict get [figures $path] startup_us] 10.5 0.02
+} -cleanup { file delete -force $path } -result 1
+test startup-no-overshoot {a ramp that settles without a peak has no overshoot} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result startup_us] 10.5 0.02] [close_to [dict get $result overshoot_pct] 0 1e-9]
+} -cleanup { file delete -force $path } -result {1 1}
+
+# startup faults
+test startup-no-enable {en that never rises gives 999} -body {
+    set path [variant startup {"venable en 0 pwl(0 0 2u 0 4u 1.5)" "venable en 0 0"}]
+    dict get [figures $path] startup_us
+} -cleanup { file delete -force $path } -result 999
+test startup-no-enable-vector {an unsaved en gives 999} -body {
+    set path [variant startup {".save v(vout) v(en) v(source_vin)" ".save v(vout) v(source_vin)"}]
+    dict get [figures $path] startup_us
+} -cleanup { file delete -force $path } -result 999
+test startup-up-before-enable {vout already up before en gives 999} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 0.5u 1.2)"]]
+    dict get [figures $path] startup_us
+} -cleanup { file delete -force $path } -result 999
+test startup-dead {vout held at 0 V gives 999 and no overshoot} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result startup_us] [printed $result overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 {}}
+test startup-early-stop {a transient that stops at 45 us prints no figure} -body {
+    set path [variant startup {"tran 10n 50u" "tran 10n 45u"}]
+    printed [figures $path] {startup_us overshoot_pct}
+} -cleanup { file delete -force $path } -result {}
+
+# LOAD STEP
+set step_vout "voutput vout 0 pwl(0 0 20u 1.2 34u 1.2 35u 1.155 36u 1.18 37u 1.165 40u 1.19 50u 1.19 51u 1.215 52u 1.195 53u 1.205 56u 1.2)"
+
+test load-step-known {a 45 mV dip and a 25 mV peak, the larger swing first} -body {
+    set result [figures $cases/measure_load_step.sp]
+    list [close_to [dict get $result undershoot_mv] 45 0.1] [close_to [dict get $result overshoot_back_mv] 25 0.1]
+} -result {1 1}
+test load-step-larger-second {the larger swing second reads the same} -body {
+    set path [variant load_step [list $step_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 34u 1.2 35u 1.165 36u 1.18 37u 1.155 40u 1.19 50u 1.19 51u 1.205 52u 1.195 53u 1.215 56u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result undershoot_mv] 45 0.1] [close_to [dict get $result overshoot_back_mv] 25 0.1]
+} -cleanup { file delete -force $path } -result {1 1}
+
+# load step faults
+test load-step-early-stop {a transient that stops at 60 us prints no figure} -body {
+    set path [variant load_step {"tran 5n 66u" "tran 5n 60u"}]
+    printed [figures $path] {undershoot_mv overshoot_back_mv}
+} -cleanup { file delete -force $path } -result {}
+test load-step-no-vout {a deck without vout fails to run and prints no figure} -body {
+    set path [variant load_step [list $step_vout [string map {"vout 0" "vout_open 0"} $step_vout]]]
+    set code [catch {figures $path} message]
+    list $code [string match "*no data saved*" $message] \
+        [regexp -line {^[ \t]*(undershoot_mv|overshoot_back_mv)[ \t]*=[ \t]*\S} $message]
+} -cleanup { file delete -force $path } -result {1 1 0}
+
+# LOAD REGULATION
+test load-reg-light-higher {1.205 V light and 1.1925 V heavy read 12.5 mV} -body {
+    close_to [dict get [figures $cases/measure_load_reg.sp] load_regulation_mv] 12.5 0.1
+} -result 1
+test load-reg-light-lower {1.1925 V light and 1.205 V heavy read 12.5 mV} -body {
+    set path [variant load_reg {
+        "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2)"
+        "voutput vout 0 pwl(0 0 20u 1.19 39.49u 1.19 39.51u 1.2 41u 1.2 42u 1.19 58.49u 1.19 58.51u 1.21)"
+    }]
+    close_to [dict get [figures $path] load_regulation_mv] 12.5 0.1
+} -cleanup { file delete -force $path } -result 1
+test load-reg-early-stop {a transient that stops at 55 us prints no figure} -body {
+    set path [variant load_reg {"tran 10n 60u" "tran 10n 55u"}]
+    printed [figures $path] load_regulation_mv
+} -cleanup { file delete -force $path } -result {}
+
+# REGULATION
+test regulation-known {averages over 38 to 40 us of vout, ve and vref2} -body {
+    set result [figures $cases/measure_regulation.sp]
+    list [close_to [dict get $result vout_v] 1.205 1e-4] \
+        [close_to [dict get $result ve_v] 0.595 1e-4] \
+        [close_to [dict get $result vref2_v] 0.4 1e-4]
+} -result {1 1 1}
+test regulation-early-stop {a transient that stops at 35 us prints no figure} -body {
+    set path [variant regulation {"tran 10n 40u" "tran 10n 35u"}]
+    printed [figures $path] {vout_v ve_v vref2_v}
+} -cleanup { file delete -force $path } -result {}
+
+# QUIESCENT
+test quiescent-known {an input current of 20 then 30 uA averages 26 uA} -body {
+    set result [figures $cases/measure_quiescent.sp]
+    list [close_to [dict get $result iq_ua] 26 0.05] [close_to [dict get $result vout_v] 1.2 1e-4]
+} -result {1 1}
+test quiescent-early-stop {a transient that stops at 30 us prints no figure} -body {
+    set path [variant quiescent {"tran 10n 40u" "tran 10n 30u"}]
+    printed [figures $path] {iq_ua vout_v}
+} -cleanup { file delete -force $path } -result {}
+test quiescent-no-current {an unsaved supply current prints no iq_ua} -body {
+    set path [variant quiescent {".save v(vout) i(vsupply)" ".save v(vout)"}]
+    printed [figures $path] iq_ua
+} -cleanup { file delete -force $path } -result {}
+
+# OUTPUT ERROR
+test output-error-known {an average of 1.188 V reads -1 %} -body {
+    close_to [dict get [figures $cases/measure_output_error.sp] vout_error_pct] -1 0.005
+} -result 1
+test output-error-early-stop {a transient that stops at 28 us prints no figure} -body {
+    set path [variant output_error {"tran 20n 32u" "tran 20n 28u"}]
+    printed [figures $path] vout_error_pct
+} -cleanup { file delete -force $path } -result {}
+
+# DECKS
+test measure-missing {a missing deck fails} -body {
+    figures $cases/no_such_deck.sp
+} -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
+foreach bench {startup load_step load_reg regulation quiescent output_error} {
+    test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
+        string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
+    } -result 1
+}
+
+cleanupTests
