@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut at the typical corner, with its cause and its fix. The figures come from plain ngspice runs of the schematic-level leaves at tt, 1.5 V, unless an entry says otherwise.
+Each entry is a failure met while designing the first cut, with its cause and its fix. The figures are from the schematic view. They come from plain ngspice runs of the leaf netlists made while designing (ac loop gain by Tian's method, transients from en, and op runs of 30 mismatch seeds), at tt and 1.5 V unless an entry names another corner. The first output_error figure comes from `signoff sim` of the output_error bench.
 
 Loop unstable, both high-impedance nodes integrating
 ----------------------------------------------------

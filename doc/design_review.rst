@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. Each case below was worked through the plan at its worst corner. The table keeps the failing case, its severity, the fix taken into the design, and the test or run that covers it. Cases marked "first cut" are covered by a bench at every corner, but the corners are not closed yet, so the figure may still be on the pending list.
+The plan was reviewed before any design work by reading and hand calculation. Each case below was worked through the plan at its worst corner. The table keeps the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures in the fix column are from the schematic view. They come from plain ngspice runs made while designing: the pass device alone for DR4, the closed loop at tt, ss_cold and ff_hot for DR10 and DR11, and transients from en for DR9. The benches named in the last column run in `signoff run signoff/hogtide.toml`, whose figures the README lists. 
 
 .. list-table::
    :header-rows: 1

@@ -91,4 +91,32 @@ test tian-same-section {benches/stability.sp holds the tested section unchanged}
     string equal [tian_section $root/benches/stability.sp] [tian_section $deck]
 } -result 1
 
+# TOP LEVEL COPY
+# The stability deck breaks the loop in its own copy of the top level, so that copy must follow spice/hogtide.spice.
+proc instance_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^x\S+} [string trim $line]]} { lappend lines [regexp -all -inline {\S+} $line] }
+    }
+    return $lines
+}
+
+test tian-top-copy {the stability deck instantiates every block of the top level on the same nets} -body {
+    set top [instance_lines [slurp $root/spice/hogtide.spice]]
+    set copy [instance_lines [slurp $root/benches/stability.sp]]
+    set missing {}
+    foreach words $top {
+        set expected {}
+        foreach word $words {
+            if {$word eq "vss"} { set word 0 }
+            lappend expected $word
+        }
+        if {[lindex $expected end] eq "error_amp"} {
+            set expected [lreplace $expected 5 5 vfb_amp]
+        }
+        if {$expected ni $copy} { lappend missing $expected }
+    }
+    list [llength $top] [llength $copy] $missing
+} -result {6 6 {}}
+
 cleanupTests
