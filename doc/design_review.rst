@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. Each case below was worked through the plan at its worst corner. The table keeps the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures in the fix column are from the schematic view. They come from plain ngspice runs made while designing: the pass device alone for DR4, the closed loop at tt, ss_cold and ff_hot for DR10 and DR11, and transients from en for DR9. The benches named in the last column run in `signoff run signoff/hogtide.toml`, whose figures the README lists. 
+The plan was reviewed before any design work by reading and hand calculation. Each case below was worked through the plan at its worst corner. The table keeps the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures in the fix column are from the schematic view. They come from plain ngspice runs made while designing: the pass device alone for DR4, the closed loop at tt, ss_cold and ff_hot for DR10 and DR11, and transients from en for DR9. The benches named in the last column run in `signoff run signoff/hogtide.toml`, whose figures the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - vref2 is the error amplifier's balance node bal, a new port of error_amp, and the bias block no longer makes vref2. This change of the architecture has not had an independent review.
      - output_error at every corner; startup at ss_cold
    * - C1
-     - The specification binds the rejection on the extracted core, but the psr bench runs the schematic leaves, so the row would pass before layout and keep passing after it.
+     - Found in a second reading of the plan. The specification binds the rejection on the extracted core, but the psr bench runs the schematic leaves, so the row would pass before layout and keep passing after it.
      - false pass in psr_100k
      - The row stays on the pending list until the error amplifier and booster are drawn and their extracted netlists run in the psr bench.
      - the pending list's psr_100k row
