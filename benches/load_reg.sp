@@ -37,7 +37,13 @@ else
   meas tran vout_light avg v(vout) from=38u to=40u
   meas tran vout_heavy avg v(vout) from=58u to=60u
   let regulation = 1000*abs(vout_light - vout_heavy)
-  echo "load_regulation_mv = $&regulation"
+  let regulating = (vout_light gt 1.164)*(vout_light lt 1.236)
+  if regulating
+    echo "load_regulation_mv = $&regulation"
+  else
+    echo "load_reg: vout at 0.1 mA is $&vout_light V, outside 1.164 to 1.236 V, so the figure is printed as 999"
+    echo "load_regulation_mv = 999"
+  end
 end
 .endc
 .end

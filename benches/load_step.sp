@@ -41,8 +41,15 @@ else
   meas tran high_down max v(vout) from=50u to=66u
   let undershoot = 1000*(before_up - low_up)
   let overshoot_back = 1000*(high_down - before_down)
-  echo "undershoot_mv = $&undershoot"
-  echo "overshoot_back_mv = $&overshoot_back"
+  let regulating = (before_up gt 1.164)*(before_up lt 1.236)
+  if regulating
+    echo "undershoot_mv = $&undershoot"
+    echo "overshoot_back_mv = $&overshoot_back"
+  else
+    echo "load_step: vout before the step is $&before_up V, outside 1.164 to 1.236 V, so the figures are printed as 999"
+    echo "undershoot_mv = 999"
+    echo "overshoot_back_mv = 999"
+  end
 end
 .endc
 .end

@@ -25,6 +25,7 @@ tran 10n 40u
 
 * FIGURES
 * vsupply feeds the regulator alone, so its current is the input current.
+* A regulator that never started draws almost nothing, so the output must be in the regulation window.
 let time_end = time[length(time) - 1]
 if time_end < 39.99u
   echo "quiescent: the transient stopped at $&time_end s, before the window 35 to 40 us"
@@ -33,7 +34,13 @@ else
   meas tran input_average avg input_current from=35u to=40u
   meas tran vout_v avg v(vout) from=35u to=40u
   let iq = input_average*1e6
-  echo "iq_ua = $&iq"
+  let regulating = (vout_v gt 1.164)*(vout_v lt 1.236)
+  if regulating
+    echo "iq_ua = $&iq"
+  else
+    echo "quiescent: vout is $&vout_v V, outside 1.164 to 1.236 V, so iq_ua is printed as 999"
+    echo "iq_ua = 999"
+  end
 end
 .endc
 .end

@@ -100,11 +100,11 @@ test load-step-early-stop {a transient that stops at 60 us prints no figure} -bo
     set path [variant load_step {"tran 5n 66u" "tran 5n 60u"}]
     printed [figures $path] {undershoot_mv overshoot_back_mv}
 } -cleanup { file delete -force $path } -result {}
-test load-step-no-vout {a deck without vout fails to run and prints no figure} -body {
+test load-step-no-vout {a deck without vout fails to run and prints no figure but the failing 999} -body {
     set path [variant load_step [list $step_vout [string map {"vout 0" "vout_open 0"} $step_vout]]]
     set code [catch {figures $path} message]
     list $code [string match "*no data saved*" $message] \
-        [regexp -line {^[ \t]*(undershoot_mv|overshoot_back_mv)[ \t]*=[ \t]*\S} $message]
+        [regexp -line {^[ \t]*(undershoot_mv|overshoot_back_mv)[ \t]*=[ \t]*(?!999\M)\S} $message]
 } -cleanup { file delete -force $path } -result {1 1 0}
 
 # LOAD REGULATION
@@ -167,5 +167,23 @@ foreach bench {startup load_step load_reg regulation quiescent output_error} {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
 }
+
+# dead regulator
+test load-step-dead {an output held at 0 V prints both figures as 999} -body {
+    set path [variant load_step [list $step_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result undershoot_mv] [dict get $result overshoot_back_mv]
+} -cleanup { file delete -force $path } -result {999 999}
+test load-reg-dead {an output held at 0 V prints 999} -body {
+    set path [variant load_reg {
+        "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2)"
+        "voutput vout 0 0"
+    }]
+    dict get [figures $path] load_regulation_mv
+} -cleanup { file delete -force $path } -result 999
+test quiescent-dead {an output held at 0 V prints iq_ua as 999} -body {
+    set path [variant quiescent {"voutput vout 0 pwl(0 0 20u 1.2)" "voutput vout 0 0"}]
+    dict get [figures $path] iq_ua
+} -cleanup { file delete -force $path } -result 999
 
 cleanupTests

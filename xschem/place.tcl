@@ -301,13 +301,14 @@ XC vout vss cap_cmim w=73u l=73u m=25
 XMIP enb en vin vin sg13_hv_pmos w=1u l=0.45u
 XMIN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
 * beta multiplier, mirror ratio 8 in weak inversion over 125 kohm, 0.74 uA a branch at tt
+* units of 4/2 um PMOS and 2/2 um NMOS, long for mirror accuracy, copied by every current source
 XMPA nbias pbias vin vin sg13_hv_pmos w=4u l=2u
 XMNA nbias nbias vss vss sg13_hv_nmos w=2u l=2u
 XMPB pbias pbias vin vin sg13_hv_pmos w=4u l=2u
 XMNB pbias nbias degen vss sg13_hv_nmos w=16u l=2u ng=8
 XRB degen vss vss rhigh w=1u l=88u
 
-* off state: pbias to vin, nbias to ground
+* off state: pbias to vin, nbias to ground, minimum switches
 XMPOFF pbias en vin vin sg13_hv_pmos w=1u l=0.45u
 XMNOFF nbias enb vss vss sg13_hv_nmos w=1u l=0.45u
 * level start-up: a weak pull-up against twice the nbias branch, off at every corner up to 2.0 V
@@ -317,7 +318,7 @@ XMNSTOFF st enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * long device limits the start-up kick
 XMNST pbias st vss vss sg13_hv_nmos w=0.5u l=20u
 
-* soft-start ramp, 1.45 Mohm and 15 pF, 0.4 V in about 7 us at 1.5 V
+* soft-start ramp, 1.45 Mohm and 15 pF, 0.4 V in about 7 us at 1.5 V, minimum switches
 XMPR rtop enb vin vin sg13_hv_pmos w=1u l=0.45u
 XRR rtop ramp vss rhigh w=0.5u l=490u
 XCR ramp vss cap_cmim w=100u l=100u
@@ -339,6 +340,7 @@ XMI2 out inp tail tail sg13_hv_pmos w=20u l=3u ng=2
 XMI3 out ramp tail tail sg13_hv_pmos w=20u l=3u ng=2
 
 * cascode holds the diode side at bal, so the output balances at the same level, which the booster takes as vref2
+* 8/2 um at the current density of its bias device XMNC
 XMN5 x vcas bal vss sg13_hv_nmos w=8u l=2u
 * load 120 um2 a device for offset
 XMN3 bal x vss vss sg13_hv_nmos w=12u l=10u
@@ -358,6 +360,7 @@ cwire_tail tail vss 3f
 
 .subckt booster vin vss ve vref2 gate vout sense en nbias pbias
 * secondary amplifier, one-unit tail, output vs falls as ve rises
+* small 4/2 um pair and 2/4 um load keep ve and vs light; their offset is held by the mismatch run
 XMST stail pbias vin vin sg13_hv_pmos w=4u l=2u
 XMS1 vs ve stail stail sg13_hv_pmos w=4u l=2u
 XMS2 vsd vref2 stail stail sg13_hv_pmos w=4u l=2u
@@ -367,16 +370,18 @@ XMS4 vs vsd vss vss sg13_hv_nmos w=2u l=4u
 XCS vs vss cap_cmim w=37u l=37u
 
 * subtractor: follower of ve and degenerated sink of vs share two units
+* short 4/1 um follower adds little capacitance at ve; the 8/2 um sink balances with vs mid-range
 XMI0 vp pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMSF1 vss ve vp vp sg13_hv_pmos w=4u l=1u
 XMSF2 vp vs sf2 vss sg13_hv_nmos w=8u l=2u
 * 150 kohm cuts the sink's gm to a fraction of the follower's
 XRSF sf2 vss vss rhigh w=0.5u l=51u
-* replica follower of vref2 at one unit, half the subtractor's, sets the driver's balance
+* replica follower of vref2 at one unit, half the subtractor's, sets the driver's balance; same size as XMSF1
 XMR0 vpr pbias vin vin sg13_hv_pmos w=4u l=2u
 XMR1 vss vref2 vpr vpr sg13_hv_pmos w=4u l=1u
 
 * driver pair, eight-unit tail, 15 kohm degeneration for the crossover
+* short 4/1 um pair for speed; 8/2 um diodes are the input side of the 4x mirrors
 XMDT dtail nbias vss vss sg13_hv_nmos w=16u l=2u ng=8
 XMD1 d1 vp s1 vss sg13_hv_nmos w=4u l=1u
 XRD1 s1 dtail vss rhigh w=0.5u l=5u
@@ -384,13 +389,13 @@ XMD2 d2 vpr s2 vss sg13_hv_nmos w=4u l=1u
 XRD2 s2 dtail vss rhigh w=0.5u l=5u
 XMD3 d1 d1 vin vin sg13_hv_pmos w=8u l=2u
 XMD4 d2 d2 vin vin sg13_hv_pmos w=8u l=2u
-* sensed load current adds to the tail, so pull-up and pull-down grow together
+* sensed load current adds to the tail, so pull-up and pull-down grow together; 1:1 mirror
 XMSN sense sense vss vss sg13_hv_nmos w=4u l=1u
 XMSN2 dtail sense vss vss sg13_hv_nmos w=4u l=1u
 
 * pull-up, 4x mirror
 XMUP gate d1 vin vin sg13_hv_pmos w=32u l=2u ng=4
-* pull-down, 4x mirror through the NMOS current buffer
+* pull-down, 4x mirror through the NMOS current buffer; 1:1 PMOS copy into a 4/2 um diode
 XMD5 d5 d2 vin vin sg13_hv_pmos w=8u l=2u
 XMD6 d5 d5 vss vss sg13_hv_nmos w=4u l=2u
 XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
@@ -398,14 +403,15 @@ XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
 XMCGN gate vbn cbn vss sg13_hv_nmos w=96u l=1u ng=12
 * 10 pF from vout into the buffer's ground-referred source node
 XCC vout cbn cap_cmim w=82u l=82u
-* buffer bias over 240 kohm, 0.15 to 0.32 V at cbn over corners
+* buffer bias over 240 kohm, 0.15 to 0.32 V at cbn over corners; one-unit source into a 2/1 um diode
 XMPB vbn pbias vin vin sg13_hv_pmos w=4u l=2u
 XMBN vbn vbn rbn vss sg13_hv_nmos w=2u l=1u
 XRBN rbn vss vss rhigh w=0.5u l=80u
 
-* enable clamp
+* enable clamp, 2/0.45 um, far stronger than the pull-down it holds off
 XMCL gate en vin vin sg13_hv_pmos w=2u l=0.45u
 * release delay: the clamp stays on about 1 us after the bias is up, while Cc charges
+* two-unit source against a quarter-unit sink into 1 pF; the second clamp is as the first
 XMRS rel pbias vin vin sg13_hv_pmos w=8u l=2u ng=2
 XMRK rel nbias vss vss sg13_hv_nmos w=0.5u l=2u
 XCRL rel vss cap_cmim w=26u l=26u
