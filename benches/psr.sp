@@ -1,5 +1,10 @@
 Supply rejection of the regulator at 100 kHz
 .include spice/hogtide.spice
+* Leaves that stay schematic in the drawn core's configuration, which does not list them
+.include build/xschem/bias.spice
+.include build/xschem/pass_device.spice
+.include build/xschem/divider.spice
+.include build/xschem/output_cap.spice
 
 * SOURCES
 vsupply source_vin 0 {vdd} ac 1
@@ -18,7 +23,7 @@ bload vout 0 i={iload}*tanh(v(vout)/20m)
 xdut vin 0 vout en vref hogtide
 
 .options method=gear reltol=1e-4
-.save v(vout) v(source_vin) v(xdut.gate) v(xdut.xbias.degen)
+.save v(vout) v(source_vin) v(xdut.gate) v(xdut.xbias.degen) v(xdut.xbooster.cbn)
 
 .control
 set num_threads=1
@@ -28,6 +33,8 @@ set num_threads=1
 let op_vout = 0
 let op_gate = 0
 let op_degen = 0
+let op_cbn = 0
+let op_buffer_vds = 0
 let op_good = 0
 let settled_good = 0
 let settled_vout = 0
@@ -54,6 +61,8 @@ op
 let op_vout = v(vout)
 let op_gate = v(xdut.gate)
 let op_degen = v(xdut.xbias.degen)
+let op_cbn = v(xdut.xbooster.cbn)
+let op_buffer_vds = op_gate - op_cbn
 
 * operating-point guard
 * The window is the regulation row's, and 0.046 V is half of degen at tt.
@@ -92,6 +101,9 @@ meas ac rejection_100k find rejection_db at=100k
 echo "op_vout_v = $&op_vout"
 echo "op_gate_v = $&op_gate"
 echo "op_degen_v = $&op_degen"
+* current buffer XMCGN, drain at the gate and source at cbn
+echo "op_cbn_v = $&op_cbn"
+echo "op_buffer_vds_v = $&op_buffer_vds"
 if op_good
   echo "psr_100k_db = $&rejection_100k"
 else

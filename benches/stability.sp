@@ -1,4 +1,4 @@
-Loop gain and phase margin of the regulator by Tian's method
+Loop gain and phase margin of the regulator by Tian's method, probed at vfb and at the pass gate
 
 * SOURCES
 vsupply source_vin 0 {vdd}
@@ -14,21 +14,24 @@ creference vref 0 1p
 * The load fades below 0.1 V, as an electronic load's compliance does.
 bload vout 0 i={iload}*tanh(v(vout)/20m)
 
-* REGULATOR, LOOP BROKEN AT VFB
-* The lines of spice/hogtide.spice with vss at ground, the divider output at vfb and the amplifier input at vfb_amp.
+* REGULATOR, LOOP BROKEN AT VFB AND AT THE PASS GATE
+* The lines of spice/hogtide.spice with vss at ground. The divider drives vfb and the amplifier input is in_vfb.
+* The booster drives gate and the pass device's gate is in_gate.
 xbias vin 0 en nbias pbias ramp bias
-xerror vin 0 vref ramp vfb_amp ve vref2 nbias pbias error_amp
+xerror vin 0 vref ramp in_vfb ve vref2 nbias pbias en error_amp
 xbooster vin 0 ve vref2 gate vout sense en nbias pbias booster
-xpass vin gate vout sense pass_device
+xpass vin in_gate vout sense pass_device
 xdivider vout 0 vfb divider
 xcap vout 0 output_cap
 
-* PROBE
-vi vfb vfb_amp dc 0 ac 1
-ii 0 vfb_amp dc 0 ac 0
+* PROBES
+vi_vfb vfb in_vfb dc 0 ac 0
+ii_vfb 0 in_vfb dc 0 ac 0
+vi_gate gate in_gate dc 0 ac 0
+ii_gate 0 in_gate dc 0 ac 0
 
 .options method=gear reltol=1e-4
-.save v(vout) v(gate) v(xbias.degen) v(vfb) v(vfb_amp) i(vi)
+.save v(vout) v(gate) v(xbias.degen) v(vfb) v(in_vfb) i(vi_vfb) v(in_gate) i(vi_gate)
 
 .control
 set num_threads=1
@@ -42,6 +45,14 @@ let op_good = 0
 let settled_good = 0
 let settled_vout = 0
 let settled_degen = 0
+let margin_vfb = -99
+let good_vfb = 0
+let gain_1hz_vfb = 0
+let crossings_vfb = 0
+let margin_gate = -99
+let good_gate = 0
+let gain_1hz_gate = 0
+let crossings_gate = 0
 
 * SETTLED STATE FROM EN
 * op can find a live regulator where the real one stays dead, so the ac run must sit at the state that a transient from en reaches.
@@ -93,13 +104,18 @@ if abs(op_degen - settled_degen) > 0.1*settled_degen
   echo "stability: op gives degen $&op_degen V, the transient from en $&settled_degen V"
 end
 
+foreach probe vfb gate
 * LOOP GAIN BY TIAN
+* Only this pass's probe is driven. Any other probe stays at zero, a short and an open.
+alter vi_$probe acmag=1
 ac dec 50 1 1g
-alter vi acmag=0
-alter ii acmag=1
+set voltage_plot = $curplot
+alter vi_$probe acmag=0
+alter ii_$probe acmag=1
 ac dec 50 1 1g
-let tv = -ac1.v(vfb)/ac1.v(vfb_amp)
-let ti = -ac2.i(vi)/(ac2.i(vi) + 1)
+alter ii_$probe acmag=0
+let tv = -{$voltage_plot}.v($probe)/{$voltage_plot}.v(in_$probe)
+let ti = -i(vi_$probe)/(i(vi_$probe) + 1)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 * Whole turns are taken off the unwrapped phase so that it starts within half a turn of zero.
@@ -107,7 +123,6 @@ let loop_phase = 180/pi*cph(loop)
 let loop_phase = loop_phase - 360*floor(loop_phase[0]/360 + 0.5)
 let start_db = loop_db[0]
 let start_phase = loop_phase[0]
-meas ac gain_100k_db find loop_db at=100k
 
 * unity-gain crossings
 let crossings = 0
@@ -121,37 +136,49 @@ end
 
 * margin
 let loop_good = 0
-let ugf_hz = 0
 let margin = -99
 if abs(start_phase) > 90
-  echo "loop gain: positive feedback, the phase is $&start_phase degrees at 1 Hz"
+  echo "loop gain at $probe: positive feedback, the phase is $&start_phase degrees at 1 Hz"
 else
   if start_db <= 0
-    echo "loop gain: $&start_db dB at 1 Hz, no gain to cross from"
+    echo "loop gain at $probe: $&start_db dB at 1 Hz, no gain to cross from"
   else
     if crossings <> 1
-      echo "loop gain: $&crossings unity-gain crossings from 1 Hz to 1 GHz, not one"
+      echo "loop gain at $probe: $&crossings unity-gain crossings from 1 Hz to 1 GHz, not one"
     else
-      meas ac ugf_hz when loop_db=0 fall=1
       meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
       let margin = 180 + phase_at_ugf
       let loop_good = 1
     end
   end
 end
+let margin_$probe = margin
+let good_$probe = loop_good
+let gain_1hz_$probe = start_db
+let crossings_$probe = crossings
+end
 
 * FIGURES
 echo "op_vout_v = $&op_vout"
 echo "op_gate_v = $&op_gate"
 echo "op_degen_v = $&op_degen"
-echo "gain_1hz_db = $&start_db"
-echo "unity_crossings = $&crossings"
-let figures_good = op_good * loop_good
-if figures_good
-  echo "phase_margin_deg = $&margin"
+echo "gain_1hz_db = $&gain_1hz_vfb"
+echo "unity_crossings = $&crossings_vfb"
+echo "gate_gain_1hz_db = $&gain_1hz_gate"
+echo "gate_unity_crossings = $&crossings_gate"
+let vfb_figures_good = op_good * good_vfb
+if vfb_figures_good
+  echo "phase_margin_deg = $&margin_vfb"
 else
-  echo "stability: no valid margin, phase_margin_deg printed as -99"
+  echo "stability: no valid margin at vfb, phase_margin_deg printed as -99"
   echo "phase_margin_deg = -99"
+end
+let gate_figures_good = op_good * good_gate
+if gate_figures_good
+  echo "phase_margin_gate_deg = $&margin_gate"
+else
+  echo "stability: no valid margin at the pass gate, phase_margin_gate_deg printed as -99"
+  echo "phase_margin_gate_deg = -99"
 end
 .endc
 .end

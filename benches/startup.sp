@@ -18,10 +18,17 @@ bload vout 0 i={iload}*tanh(v(vout)/20m)
 xdut vin 0 vout en vref hogtide
 
 .options method=gear reltol=1e-4
-.save v(vout) v(en) v(source_vin)
+.save v(vout) v(en) v(source_vin) i(vsupply)
 
 .control
 set num_threads=1
+
+* DISABLED
+* en is low at time zero. The fallback transient is off, so the operating point must converge with every block off.
+optran 1 1 1 0 10u 0
+op
+let disabled_current = -i(vsupply)*1e9
+echo "disabled_current_na = $&disabled_current"
 
 * START-UP
 * en rises at 1 us. The last 2 us give the final value, settled by about 28 us at ss_cold.

@@ -112,7 +112,10 @@ test tian-top-copy {the stability deck instantiates every block of the top level
             lappend expected $word
         }
         if {[lindex $expected end] eq "error_amp"} {
-            set expected [lreplace $expected 5 5 vfb_amp]
+            set expected [lreplace $expected 5 5 in_vfb]
+        }
+        if {[lindex $expected end] eq "pass_device"} {
+            set expected [lreplace $expected 2 2 in_gate]
         }
         if {$expected ni $copy} { lappend missing $expected }
     }

@@ -8,7 +8,7 @@ set directions {
     divider {vout in vss inout vfb out}
     output_cap {vout inout vss inout}
     bias {vin inout vss inout en in nbias out pbias out ramp out}
-    error_amp {vin inout vss inout inp in ramp in inn in out out bal out nbias in pbias in}
+    error_amp {vin inout vss inout inp in ramp in inn in out out bal out nbias in pbias in en in}
     booster {vin inout vss inout ve in vref2 in gate out vout in sense in en in nbias in pbias in}
 }
 
@@ -330,7 +330,7 @@ cwire_pbias pbias vss 5f
 cwire_st st vss 2f
 .ends
 
-.subckt error_amp vin vss inp ramp inn out bal nbias pbias
+.subckt error_amp vin vss inp ramp inn out bal nbias pbias en
 * tail of eight bias units, 5.9 uA at tt
 XMT tail pbias vin vin sg13_hv_pmos w=32u l=2u ng=8
 * input pair 60 um2 a device for offset, own well at the tail
@@ -352,20 +352,27 @@ XRC rc vss vss rhigh w=0.5u l=101u
 * 100 kohm to bal holds the gain near 5 dB and the output pole far above crossover; at balance it carries only the booster's offset
 XRE out bal vss rhigh w=0.5u l=34u
 
-* wire-load estimates
-cwire_x x vss 3f
-cwire_bal bal vss 3f
-cwire_tail tail vss 3f
+* off state: tail, diode side and output to ground, so the pair and load are off and no node floats; minimum switches
+XMOT tail enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMOX x enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMOO out enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* local enable inverter, minimum devices
+XMEP enb en vin vin sg13_hv_pmos w=1u l=0.45u
+XMEN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
 .ends
 
 .subckt booster vin vss ve vref2 gate vout sense en nbias pbias
-* secondary amplifier, one-unit tail, output vs falls as ve rises
-* small 4/2 um pair and 2/4 um load keep ve and vs light; their offset is held by the mismatch run
+* secondary amplifier, one-unit tail, vs falls as ve rises; a 4/2 um pair keeps ve light, and 4/2 um loads over 300 kohm sit at the subtractor sink's density and drop, so vs equals vsd at balance and adds no systematic offset
 XMST stail pbias vin vin sg13_hv_pmos w=4u l=2u
 XMS1 vs ve stail stail sg13_hv_pmos w=4u l=2u
 XMS2 vsd vref2 stail stail sg13_hv_pmos w=4u l=2u
-XMS3 vsd vsd vss vss sg13_hv_nmos w=2u l=4u
-XMS4 vs vsd vss vss sg13_hv_nmos w=2u l=4u
+XMS3 vsd vsd s3 vss sg13_hv_nmos w=4u l=2u
+XRS3 s3 vss vss rhigh w=0.5u l=101u
+XMS4 vs vsd s4 vss sg13_hv_nmos w=4u l=2u
+XRS4 s4 vss vss rhigh w=0.5u l=101u
+* off state: tail and output to ground, minimum switches
+XMOT stail enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMOV vs enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * 1 pF puts the booster's pole at 1.4 to 10 kHz and its zero at 80 to 190 kHz, below crossover
 XCS vs vss cap_cmim w=37u l=37u
 
@@ -392,21 +399,31 @@ XMD4 d2 d2 vin vin sg13_hv_pmos w=8u l=2u
 * sensed load current adds to the tail, so pull-up and pull-down grow together; 1:1 mirror
 XMSN sense sense vss vss sg13_hv_nmos w=4u l=1u
 XMSN2 dtail sense vss vss sg13_hv_nmos w=4u l=1u
+* off state: mirror inputs to their rails, so every mirror is off; minimum switches
+XMOU1 d1 en vin vin sg13_hv_pmos w=1u l=0.45u
+XMOU2 d2 en vin vin sg13_hv_pmos w=1u l=0.45u
+XMOS sense enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * pull-up, 4x mirror
 XMUP gate d1 vin vin sg13_hv_pmos w=32u l=2u ng=4
-* pull-down, 4x mirror through the NMOS current buffer; 1:1 PMOS copy into a 4/2 um diode
+* pull-down, 4x mirror through the current buffer; the 1:1 PMOS copy feeds an 8/1 um diode under a 24/1 um cascode at the buffer's density, so the diode's drain sits at cbn and the 4x copy is exact, and the low density saturates the sink with cbn at 0.1 to 0.2 V
 XMD5 d5 d2 vin vin sg13_hv_pmos w=8u l=2u
-XMD6 d5 d5 vss vss sg13_hv_nmos w=4u l=2u
-XMDN cbn d5 vss vss sg13_hv_nmos w=16u l=2u ng=4
+XMD6 d5y d5 vss vss sg13_hv_nmos w=8u l=1u ng=2
+XMDC d5 vbn d5y vss sg13_hv_nmos w=24u l=1u ng=3
+XMDN cbn d5 vss vss sg13_hv_nmos w=32u l=1u ng=8
+XMO5 d5 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * wide buffer device in weak inversion, for gm that damps its local loop at 1 mA
 XMCGN gate vbn cbn vss sg13_hv_nmos w=96u l=1u ng=12
-* 10 pF from vout into the buffer's ground-referred source node
-XCC vout cbn cap_cmim w=82u l=82u
-* buffer bias over 240 kohm, 0.15 to 0.32 V at cbn over corners; one-unit source into a 2/1 um diode
+* 10 pF from vout into the buffer's ground-referred source node; the bottom plate and its parasitic sit on vout
+XCC cbn vout cap_cmim w=82u l=82u
+* off state: cbn has only Cc and two off devices, and the operating point fails at -20 C unless it is held
+XMOC cbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* buffer bias: one unit into a 4/1 um replica of the buffer at its 10 mA density over a 1/2 um device in triode, so cbn at 10 mA follows that drop (0.08 V cold to 0.19 V hot) and not a resistor's; 1 pF holds vbn against the buffer's gate capacitance, which halves the local loop's lag at the gate
 XMPB vbn pbias vin vin sg13_hv_pmos w=4u l=2u
-XMBN vbn vbn rbn vss sg13_hv_nmos w=2u l=1u
-XRBN rbn vss vss rhigh w=0.5u l=80u
+XMBN vbn vbn rbn vss sg13_hv_nmos w=4u l=1u
+XMBR rbn vbn vss vss sg13_hv_nmos w=1u l=2u
+XCB vbn vss cap_cmim w=26u l=26u
+XMOB vbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * enable clamp, 2/0.45 um, far stronger than the pull-down it holds off
 XMCL gate en vin vin sg13_hv_pmos w=2u l=0.45u
@@ -420,17 +437,6 @@ XMRD rel enb vss vss sg13_hv_nmos w=1u l=0.45u
 XMEP enb en vin vin sg13_hv_pmos w=1u l=0.45u
 XMEN enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMCL2 gate rel vin vin sg13_hv_pmos w=2u l=0.45u
-
-* wire-load estimates
-cwire_vs vs vss 3f
-cwire_vp vp vss 3f
-cwire_vpr vpr vss 3f
-cwire_d1 d1 vss 5f
-cwire_d2 d2 vss 3f
-cwire_d5 d5 vss 5f
-cwire_cbn cbn vss 10f
-cwire_dtail dtail vss 3f
-cwire_gate gate vss 20f
 .ends
 }
 
