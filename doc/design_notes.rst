@@ -91,3 +91,45 @@ With en low, ngspice's operating point failed at every corner, and every transie
 
 - Cause: the release node of the second gate clamp was discharged by a PMOS with its well at that node, which stops conducting a threshold above ground, so the node was defined only by leakage. The same discharge left the clamp only partly on at the next enable when vin was 1.5 V.
 - Fix: an NMOS discharge driven by a local enable inverter in the booster. The operating point with en low now converges at tt, ss and ff at 27 and 85 C, except tt at 2.0 V. At -20 C nodes with no enable switch, among them the secondary amplifier's tail and the error amplifier's tail and output, stay defined only by leakage and the operating point still fails, so those runs start from the transient fallback, as signoff's notes say. Off-state switches on those nodes would close this. A trial pull-down on the secondary amplifier's tail moved the failure to the error amplifier at ss, -20 C.
+
+Second cut
+==========
+
+The entries below were met while closing the corners and drawing the core. Their figures are from the schematic view unless an entry says extracted. They come from `signoff sim signoff/hogtide.toml BENCH --corner NAME` runs of the project's benches, and from plain ngspice op runs of the leaf netlists where an entry names node voltages.
+
+Rejection lost at slow and hot, 10 mA
+-------------------------------------
+
+With ss transistors at 85 C, 1.5 V and resistors at bcs, the rejection at 100 kHz and 10 mA was -25.3 dB.
+
+- Cause: the gate sat at 0.347 V while cbn sat at 0.29 V, so the current buffer XMCGN had 57 mV across it and Cc coupled vout back into the gate. cbn was set by the bias unit's current through 240 kohm, a drop that rises with temperature, above what the sink needed.
+- Fix: the buffer's bias is now a replica of the buffer (4/1 um at its 10 mA density) over a 1/2 um device in triode, with no resistor. The sink and its diode went from 16/2 and 4/2 um to 32/1 and 8/1 um, a quarter of the density in the same area, so the sink saturates at a lower cbn. At 10 mA cbn sits at 0.11 V cold and 0.19 V hot at ss, the buffer keeps 0.16 V or more, and the rejection at that point is -36.0 dB.
+
+Operating point with every block off
+------------------------------------
+
+The off switches asked for in the review (the error amplifier's tail and output, the secondary amplifier's tail) were not enough. The operating point with en low still failed at ss and tt, -20 C.
+
+- Cause: cbn is held only by Cc and two devices that are off, and at -20 C their leakage is too small for ngspice to settle the node. Once Cc's node was held, the mismatch samples at ss, -20 C still failed on the diode-connected mirror inputs and on vbn, which a new 1 pF capacitor leaves with no DC path but a diode at zero current.
+- Fix: minimum switches on cbn, vbn, d5 and sense to ground, and on d1 and d2 to vin, besides those on the two tails, the error amplifier's diode side and output, and vs. Every operating point with en low now converges, and the startup bench prints the disabled input current from it.
+
+Output error at slow and hot
+----------------------------
+
+The new ss_hot corner gave -3.14 % at mean minus three sigma, against 3 %.
+
+- Cause: a systematic offset of -1.5 mV at the booster's input. The sink mirror's diode sat at 0.7 V while its copy sat at cbn, so the 4x copy fell short and the driver pair ran 10 % out of balance. The secondary amplifier's load then sat 0.15 V away from its diode side, and with the error amplifier's gain of about 5 dB that offset reached vfb almost whole.
+- Fix: a 24/1 um cascode at the buffer's density, gate at vbn, puts the sink diode's drain at cbn. The secondary amplifier's loads are 4/2 um over 300 kohm, the density and drop of the subtractor's sink at balance, so vs equals vsd when the driver is balanced. The booster's input offset fell to 0.01 mV at ss_hot, and the output error to -2.30 to +1.66 %.
+
+Local loop at the pass gate
+---------------------------
+
+The margin measured by Tian's method with the probe at the pass gate was 11 to 45 degrees, while the probe at vfb gave 58 degrees or more.
+
+- Cause: the local loop from the gate through the pass device, vout, Cc and the buffer crosses unity at about gm_p·Cc/(CL·Cg), near 10 MHz at 1 mA, and the buffer's input adds a pole at gm_cg/Cc, near 3 MHz with the buffer's idle 7 uA. Meeting 45 degrees needs gm_cg of about gm_p·Cc²/(CL·Cg), 3 mS at 1 mA with 10 pF. The same product sets the outer loop's second pole, so Cc cannot simply fall.
+- Attempts, each run with the stability bench at the four corners or at tt, 1 mA, 1.5 V:
+  - Cc of 5, 3.7 and 2.5 pF: the gate margin at tt, 1 mA rose to 29, 40 and 52 degrees, but the outer loop's margin at no load and 2.0 V fell to 14 to 39 degrees at every corner.
+  - a sense copy of 3 and 9 um instead of 0.3 um, so the driver and buffer currents grow with load: 19 and 21 degrees at tt, 1 mA.
+  - a standing current of 24 bias units through the buffer from each rail: the PMOS and NMOS copies sit at different drain voltages, their difference became offset, and the output fell to 1.164 V at ss_hot, 10 mA.
+  - 1 pF from vbn to ground, which holds the buffer's gate still: 13 to 25 degrees at tt, 1 mA, with no change in the vfb margin or the rejection. This is kept.
+- Result: 20.6 to 56.5 degrees over the four corners, and the row stays open. A fix needs a buffer whose gm grows with the load or does not depend on its bias, such as a regulated cascode, which is a change of architecture.
