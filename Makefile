@@ -1,7 +1,8 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: schematics netlists sim test check clean
+.PHONY: schematics netlists layout layout_png rules sim crossings test check clean
 
 schematics:
 	tclsh xschem/place.tcl
@@ -9,13 +10,22 @@ schematics:
 netlists:
 	tclsh scripts/netlist.tcl
 
+layout:
+	tclsh scripts/layout.tcl
+
+layout_png: layout
+	tclsh scripts/layout.tcl png
+
+rules: layout
+	$(PYTHON_EXE) scripts/rules.py build/layout/error_amp.gds build/layout/booster.gds
+
 sim: netlists
 	tclsh scripts/sim.tcl
 
 test:
 	tclsh scripts/test.tcl
 
-check: netlists test
+check: netlists layout test rules
 	tclsh scripts/check.tcl
 
 clean:
