@@ -25,6 +25,10 @@ xdut vin 0 vout en vref hogtide
 .control
 set num_threads=1
 
+* OPERATING POINTS
+* A failed operating point must stop the run, so the transient fallback is off (step 0).
+optran 0 1 1 0 10u 0
+
 * START-UP AND STEPS
 * en rises at 1 us, and ss_cold settles by about 28 us.
 * Steps of 5 ns, because gear at 10 ns damps fast ringing and reads the undershoot low.

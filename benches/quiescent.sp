@@ -19,6 +19,10 @@ xdut vin 0 vout en vref hogtide
 .control
 set num_threads=1
 
+* OPERATING POINTS
+* A failed operating point must stop the run, so the transient fallback is off (step 0).
+optran 0 1 1 0 10u 0
+
 * START-UP
 * en rises at 1 us. The window from 35 to 40 us is settled at every corner.
 tran 10n 40u

@@ -36,6 +36,10 @@ ii_gate 0 in_gate dc 0 ac 0
 .control
 set num_threads=1
 
+* OPERATING POINTS
+* A failed operating point must stop the run, so the transient fallback is off (step 0).
+optran 0 1 1 0 10u 0
+
 * RESULTS
 * Vectors made before the first analysis outlive every plot, so the results are created here.
 let op_vout = 0
@@ -69,8 +73,6 @@ else
 end
 
 * OPERATING POINT
-* A failed operating point must stop the run, so the transient fallback is off (step 0).
-optran 1 1 1 0 10u 0
 op
 let op_vout = v(vout)
 let op_gate = v(gate)

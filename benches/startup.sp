@@ -23,9 +23,12 @@ xdut vin 0 vout en vref hogtide
 .control
 set num_threads=1
 
+* OPERATING POINTS
+* A failed operating point must stop the run, so the transient fallback is off (step 0).
+optran 0 1 1 0 10u 0
+
 * DISABLED
-* en is low at time zero. The fallback transient is off, so the operating point must converge with every block off.
-optran 1 1 1 0 10u 0
+* en is low at time zero, so this operating point has every block off.
 op
 let disabled_current = -i(vsupply)*1e9
 echo "disabled_current_na = $&disabled_current"
