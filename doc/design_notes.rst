@@ -131,5 +131,8 @@ The margin measured by Tian's method with the probe at the pass gate was 11 to 4
   - Cc of 5, 3.7 and 2.5 pF: the gate margin at tt, 1 mA rose to 29, 40 and 52 degrees, but the outer loop's margin at no load and 2.0 V fell to 14 to 39 degrees at every corner.
   - a sense copy of 3 and 9 um instead of 0.3 um, so the driver and buffer currents grow with load: 19 and 21 degrees at tt, 1 mA.
   - a standing current of 24 bias units through the buffer from each rail: the PMOS and NMOS copies sit at different drain voltages, their difference became offset, and the output fell to 1.164 V at ss_hot, 10 mA.
+  - 2 and 3 pF from the gate to vout, a direct path beside the buffer: 48 to 56 degrees at the gate, but the gate then follows vout instead of vin, and the rejection at ss_cold, 10 mA, 85 C fell to -24.5 and -22.0 dB.
+  - 2 and 4 pF from the gate to vin: 24 to 29 degrees at the gate, and the vfb margin at no load, 2.0 V fell to 45 and 36 degrees.
   - 1 pF from vbn to ground, which holds the buffer's gate still: 13 to 25 degrees at tt, 1 mA, with no change in the vfb margin or the rejection. This is kept.
-- Result: 20.6 to 56.5 degrees over the four corners, and the row stays open. A fix needs a buffer whose gm grows with the load or does not depend on its bias, such as a regulated cascode, which is a change of architecture.
+- Cause, second look: the two integrators of that loop are the gate and vout. At 2.0 V and 10 mA the pass device saturates, its output conductance vanishes, and vout acts as a pure capacitance up to the loop's crossover, so the loop's gain there is gm_p over the vout capacitance times the buffer's conductance over the gate capacitance.
+- Fix: the output capacitor returns to ground through about 100 ohm of rhigh (15/1 um). Above 8 MHz vout is then a resistance, the local loop keeps one integrator through its crossover, and the gate margin rose to 64 to 86 degrees at the worst points of the attempts above, with the vfb margin, the rejection at 100 kHz and the undershoot unchanged or better. The bench figures over every corner are in the README.

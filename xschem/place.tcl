@@ -292,8 +292,9 @@ XRB2 b1 vss vss rhigh w=10u l=59u
 .ends
 
 .subckt output_cap vout vss
-* 25 units of 8 pF for 200 pF
-XC vout vss cap_cmim w=73u l=73u m=25
+* 25 units of 8 pF for 200 pF, returned to ground through about 100 ohm, so vout turns resistive above 8 MHz and the current buffer's local loop, which crosses there, keeps one integrator
+XC vout damp cap_cmim w=73u l=73u m=25
+XRD damp vss vss rhigh w=15u l=1u
 .ends
 
 .subckt bias vin vss en nbias pbias ramp
