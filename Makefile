@@ -22,6 +22,9 @@ rules: layout
 sim: netlists
 	tclsh scripts/sim.tcl
 
+crossings: netlists layout
+	tclsh scripts/crossings.tcl
+
 test:
 	tclsh scripts/test.tcl
 

@@ -13,21 +13,13 @@ foreach config $configs {
     set logfile build/check/$name.log
     puts "== signoff run $config (log: $logfile)"
     flush stdout
-    set log [open $logfile w]
-    set pipe [open [list | signoff run $config 2>@1] r]
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $line; flush stdout
-        puts $log $line
-        lappend lines $line
-    }
-    set code 0
-    if {[catch {close $pipe} msg opts]} {
+    if {[catch {run_logged [list signoff run $config] $logfile} result]} {
+        puts stderr "check: $result"
         set code 1
-        lassign [dict get $opts -errorcode] kind pid status
-        if {$kind eq "CHILDSTATUS"} { set code $status } else { puts $log $msg; puts stderr "check: $msg" }
+        set lines {}
+    } else {
+        lassign $result code lines
     }
-    close $log
     set v [verdict $lines]
     if {$v eq ""} { set v "no verdict" }
     lappend results [list $config $v $code [run_ok $v $code]]

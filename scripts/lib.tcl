@@ -9,6 +9,31 @@ proc read_lines {path} {
     return [split $text \n]
 }
 
+# Runs a command with its output shown, kept in a log and returned as {code lines}.
+# A command that can't be started or is killed is an error.
+proc run_logged {command logpath} {
+    set log [open $logpath w]
+    set pipe [open |[concat $command [list 2>@1]] r]
+    set lines {}
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        puts $log $line
+        lappend lines $line
+    }
+    set code 0
+    if {[catch {close $pipe} message options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind ne "CHILDSTATUS"} {
+            close $log
+            error "[lindex $command 0] did not run: $message"
+        }
+        set code $status
+    }
+    close $log
+    return [list $code $lines]
+}
+
 # NETLISTS
 
 # Names of the project's own subcircuits: the symbols in xschem/ and every
