@@ -135,4 +135,4 @@ The margin measured by Tian's method with the probe at the pass gate was 11 to 4
   - 2 and 4 pF from the gate to vin: 24 to 29 degrees at the gate, and the vfb margin at no load, 2.0 V fell to 45 and 36 degrees.
   - 1 pF from vbn to ground, which holds the buffer's gate still: 13 to 25 degrees at tt, 1 mA, with no change in the vfb margin or the rejection. This is kept.
 - Cause, second look: the two integrators of that loop are the gate and vout. At 2.0 V and 10 mA the pass device saturates, its output conductance vanishes, and vout acts as a pure capacitance up to the loop's crossover, so the loop's gain there is gm_p over the vout capacitance times the buffer's conductance over the gate capacitance.
-- Fix: the output capacitor returns to ground through about 100 ohm of rhigh (15/1 um). Above 8 MHz vout is then a resistance, the local loop keeps one integrator through its crossover, and the gate margin rose to 64 to 86 degrees at the worst points of the attempts above, with the vfb margin, the rejection at 100 kHz and the undershoot unchanged or better. The bench figures over every corner are in the README.
+- Fix: the output capacitor returns to ground through about 100 ohm of rhigh (15/1 um). Above 8 MHz vout is then a resistance, the local loop keeps one integrator through its crossover, and the gate margin rose to 64 to 86 degrees at the worst points of the attempts above, with the vfb margin, the rejection at 100 kHz and the undershoot unchanged or better. Over every corner, input, temperature and load, the signoff run of the README gives 66.5 to 98.4 degrees with the core extracted.

@@ -87,3 +87,48 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - false pass in psr_100k
      - The row stays on the pending list until the error amplifier and booster are drawn and their extracted netlists run in the psr bench.
      - the pending list's psr_100k row
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed against its netlist, benches and waveforms, with the psr and stability decks run at the crossings of slow transistors, hot and at 1.5 V, with the passives both ways. The locked limits then gained the corner ss_hot (ss, 1.5 V, 85 C, resistors and capacitors at bcs) and run the rejection and phase margin rows at -20 and 85 C at every corner. The figures in the fix column come from `signoff run signoff/hogtide.toml` at the commit that adds the drawn core's results to the README, with the error amplifier and booster extracted from their layouts and the other leaves from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - At ss_hot, 10 mA the gate sat at 0.347 V and cbn at 0.29 V, so the current buffer had 57 mV across it, and the rejection at 100 kHz was -25.3 dB. cbn came from the bias unit's current through a resistor, whose drop rises with temperature.
+     - blocks psr_100k
+     - cbn is set by a replica of the buffer over a device in triode, and the sink runs at a quarter of its former density. At 10 mA the buffer keeps 0.16 V or more at every corner. The rejection is -36.4 dB or better at ss_hot and -34.8 dB at worst, at ss_cold's passives, 10 mA and 85 C. The design notes give the steps.
+     - psr_100k and psr_100k_core at every corner and temperature; the psr bench prints op_cbn_v and op_buffer_vds_v
+   * - R2
+     - Cc's bottom plate sat on cbn, whose pole its plate parasitic lowers under a local loop that already peaked near 9 MHz, and only the vfb probe looked at that loop.
+     - risks phase_margin after extraction
+     - Cc is turned, with its bottom plate on vout, and the layout keeps lower metal from under it. The stability bench runs Tian's probe at vfb and at the pass gate in one deck. The gate margin first came out at 20.6 to 56.5 degrees, because at 10 mA and 2.0 V the gate and vout made two integrators in the buffer's local loop. The output capacitor now returns to ground through about 100 ohm, and the gate margin is 66.5 to 98.4 degrees. The design notes give the six attempts before that fix.
+     - phase_margin_gate, a row of signoff/hogtide.toml at every corner, input, temperature and load
+   * - R3
+     - With en low the secondary amplifier's tail and the error amplifier's tail and output floated, and every transient bench started from ngspice's transient fallback.
+     - risks every transient row
+     - Off switches on those nodes and on cbn, vbn, d5, sense, d1 and d2, with local enable inverters. No run notes the fallback. The startup bench prints the disabled input current from its operating point with en low.
+     - no fallback note in signoff run; disabled_current_na in the startup bench
+   * - R4
+     - The leaves' source is one netlist inside xschem/place.tcl, which writes label grids.
+     - style
+     - Not done in this cut. The schematics stay generated until the next cut.
+     - the schematics row of the pending list
+   * - R5
+     - The class-A driver sinks less than the 30 uA that DR10 asked for.
+     - none while undershoot holds
+     - Kept class A. The undershoot stays at 31.8 to 35.3 mV at every corner, ss_hot included, against 200 mV.
+     - undershoot and undershoot_stretch at every corner
+   * - R6
+     - Found in the ss_hot mismatch run. The output error reached -3.14 % at mean minus three sigma, from a -1.5 mV systematic offset at the booster's input.
+     - blocks output_error
+     - A cascode at the buffer's density under the sink diode, so the 4x copy is exact, and degenerated secondary-amplifier loads that balance with vs at vsd. The offset fell to 0.01 mV and the output error to -1.89 to +1.60 % at ss_hot.
+     - output_error, 30 samples at every corner
