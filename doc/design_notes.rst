@@ -113,6 +113,14 @@ The off switches asked for in the review (the error amplifier's tail and output,
 - Cause: cbn is held only by Cc and two devices that are off, and at -20 C their leakage is too small for ngspice to settle the node. Once Cc's node was held, the mismatch samples at ss, -20 C still failed on the diode-connected mirror inputs and on vbn, which a new 1 pF capacitor leaves with no DC path but a diode at zero current.
 - Fix: minimum switches on cbn, vbn, d5 and sense to ground, and on d1 and d2 to vin, besides those on the two tails, the error amplifier's diode side and output, and vs. Every operating point with en low now converges, and the startup bench prints the disabled input current from it.
 
+Operating point of the extracted core with en low
+-------------------------------------------------
+
+With the error amplifier and booster extracted, the operating point with en low failed in some runs, although the schematic converged everywhere.
+
+- Cause: the benches set `optran 1 1 1 0 10u 0`, whose first field skips ngspice's plain Newton iteration and starts from gmin stepping. On the extracted netlist gmin stepping alone did not converge at those points. We did not trace which node held it back.
+- Fix: `optran 0 1 1 0 10u 0` in every bench, placed before the first analysis. ngspice tries the plain iteration first, then gmin and source stepping, and the transient fallback stays off. No run of the README's signoff run notes the fallback.
+
 Output error at slow and hot
 ----------------------------
 
@@ -120,6 +128,13 @@ The new ss_hot corner gave -3.14 % at mean minus three sigma, against 3 %.
 
 - Cause: a systematic offset of -1.5 mV at the booster's input. The sink mirror's diode sat at 0.7 V while its copy sat at cbn, so the 4x copy fell short and the driver pair ran 10 % out of balance. The secondary amplifier's load then sat 0.15 V away from its diode side, and with the error amplifier's gain of about 5 dB that offset reached vfb almost whole.
 - Fix: a 24/1 um cascode at the buffer's density, gate at vbn, puts the sink diode's drain at cbn. The secondary amplifier's loads are 4/2 um over 300 kohm, the density and drop of the subtractor's sink at balance, so vs equals vsd when the driver is balanced. The booster's input offset fell to 0.01 mV at ss_hot, and the output error to -2.30 to +1.66 %.
+
+Current-buffer capacitor over the largest MIM device
+----------------------------------------------------
+
+Cc is one 82 by 82 um cap_cmim in the schematic, 6724 um2, which is more than the kit's MIM.g allows for one device (5625 um2).
+
+- Fix: the layout draws Cc as two 82 by 41 um halves in parallel, one above the other, with their bottom plates on vout and no lower metal under them. LVS merges the two halves into the schematic's one device, and the schematic's comment says so.
 
 Local loop at the pass gate
 ---------------------------

@@ -85,13 +85,13 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - C1
      - Found in a second reading of the plan. The specification binds the rejection on the extracted core, but the psr bench runs the schematic leaves, so the row would pass before layout and keep passing after it.
      - false pass in psr_100k
-     - The row stays on the pending list until the error amplifier and booster are drawn and their extracted netlists run in the psr bench.
-     - the pending list's psr_100k row
+     - The row stayed on the pending list until the error amplifier and booster were drawn. Both now have layout keys, so every bench of signoff/hogtide.toml runs their extracted netlists, and signoff/hogtide_core.toml judges psr_100k_core on the extracted core with DRC and LVS.
+     - psr_100k in signoff/hogtide.toml and psr_100k_core in signoff/hogtide_core.toml
 
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed against its netlist, benches and waveforms, with the psr and stability decks run at the crossings of slow transistors, hot and at 1.5 V, with the passives both ways. The locked limits then gained the corner ss_hot (ss, 1.5 V, 85 C, resistors and capacitors at bcs) and run the rejection and phase margin rows at -20 and 85 C at every corner. The figures in the fix column come from `signoff run signoff/hogtide.toml` at the commit that adds the drawn core's results to the README, with the error amplifier and booster extracted from their layouts and the other leaves from their schematics.
+The first circuit was reviewed against its netlist, benches and waveforms, with the psr and stability decks run at the crossings of slow transistors, hot and at 1.5 V, with the passives both ways. The locked limits then gained the corner ss_hot (ss, 1.5 V, 85 C, resistors and capacitors at bcs) and run the rejection and phase margin rows at -20 and 85 C at every corner. The figures in the failing-case column are from the schematic view. Those of R1 are the review's own, R2's gate margins come from the stability bench at the four corners, and R6's from the output_error bench at ss_hot, both run through `signoff sim` on the schematic view. The figures in the fix column come from `signoff run signoff/hogtide.toml` at the commit that adds the drawn core's results to the README, with the error amplifier and booster extracted from their layouts and the other leaves from their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -415,7 +415,7 @@ XMDN cbn d5 vss vss sg13_hv_nmos w=32u l=1u ng=8
 XMO5 d5 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 * wide buffer device in weak inversion, for gm that damps its local loop at 1 mA
 XMCGN gate vbn cbn vss sg13_hv_nmos w=96u l=1u ng=12
-* 10 pF from vout into the buffer's ground-referred source node; the bottom plate and its parasitic sit on vout
+* 10 pF from vout into the buffer's ground-referred source node; the bottom plate and its parasitic sit on vout; drawn as two 82/41 um halves, as MIM.g allows 5625 um2 a device
 XCC cbn vout cap_cmim w=82u l=82u
 * off state: cbn has only Cc and two off devices, and the operating point fails at -20 C unless it is held
 XMOC cbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u

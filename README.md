@@ -38,6 +38,8 @@ The error amplifier and the booster are drawn by `layout/error_amp.py` and `layo
 | error_amp | 65.5 by 31.5 um | 2,065 um2 |
 | booster | 153.8 by 90.8 um | 13,965 um2 |
 
+The sizes are those that `make layout` prints for each GDS, and the areas those that `signoff run signoff/hogtide_core.toml` prints on its figures line.
+
 ![The drawn core, booster on the left and error amplifier on the right](doc/core_layout.png)
 
 The picture is made by `make layout_png` from the GDS. `signoff run signoff/hogtide_core.toml` runs the kit's DRC and LVS on both cells, extracts them with Magic, and judges psr_100k_core with the extracted core in the psr deck. `make rules` measures two of the kit's rules with our own script (scripts/rules.py) and prints each as a figure.
