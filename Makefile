@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: schematics netlists layout layout_png rules sim crossings test check clean
+.PHONY: schematics netlists layout layout_png rules sim crossings model curves test check clean
 
 schematics:
 	tclsh xschem/place.tcl
@@ -25,10 +25,13 @@ sim: netlists
 crossings: netlists layout
 	tclsh scripts/crossings.tcl
 
+model:
+	tclsh scripts/model_check.tcl
+
 test:
 	tclsh scripts/test.tcl
 
-check: netlists layout test rules
+check: netlists layout test rules model
 	tclsh scripts/check.tcl
 
 clean:
