@@ -28,6 +28,9 @@ crossings: netlists layout
 model:
 	tclsh scripts/model_check.tcl
 
+curves: netlists layout
+	tclsh scripts/curves.tcl
+
 test:
 	tclsh scripts/test.tcl
 

@@ -151,3 +151,11 @@ The margin measured by Tian's method with the probe at the pass gate was 11 to 4
   - 1 pF from vbn to ground, which holds the buffer's gate still: 13 to 25 degrees at tt, 1 mA, with no change in the vfb margin or the rejection. This is kept.
 - Cause, second look: the two integrators of that loop are the gate and vout. At 2.0 V and 10 mA the pass device saturates, its output conductance vanishes, and vout acts as a pure capacitance up to the loop's crossover, so the loop's gain there is gm_p over the vout capacitance times the buffer's conductance over the gate capacitance.
 - Fix: the output capacitor returns to ground through about 100 ohm of rhigh (15/1 um). Above 8 MHz vout is then a resistance, the local loop keeps one integrator through its crossover, and the gate margin rose to 64 to 86 degrees at the worst points of the attempts above, with the vfb margin, the rejection at 100 kHz and the undershoot unchanged or better. Over every corner, input, temperature and load, the signoff run of the README gives 66.5 to 98.4 degrees with the core extracted.
+
+Model against the transistors at slow and hot
+---------------------------------------------
+
+The first fit of the real-number model agreed with the regulator's rejection at 100 kHz within 0.9 dB at tt, 1.2 dB at ss_cold and 1.6 dB at ff_hot, but missed by 6.3 dB at ss_hot, 0 mA (-42.4 dB from the model against -36.4 dB from the transistors).
+
+- Cause: the first model took the error amplifier's output as a function of vfb alone. A frequency-domain sum of the block runs' admittances gave the model's own -42.4 dB, so the fit was exact and a path was missing. At ss_hot the difference ve - vref2 moves by 2.9 mV per volt of vin at 100 kHz, mostly in quadrature, against 0.26 mV at tt. Through the booster's transconductance that feed is about as large as the gate's own admittance to vin.
+- Fix: the model bench measures ve - vref2 against vin in the error amplifier's block run, and the model adds it as a gain and a lead on vin. The agreement is 0.28 to 0.69 dB at the four corners (`signoff sim signoff/hogtide.toml model`, error amplifier and booster extracted).

@@ -312,7 +312,7 @@ module hogtide #(
       if (!running) begin
         running = 1'b1;
         enable_time = now;
-        if (now <= time_step) begin
+        if (now < 1.5 * time_step) begin
           enable_time = now - release_delay - 50.0 * ramp_time_constant;
           gate = v_in;
           for (i = 0; i < 200; i = i + 1) advance(1.0, v_in, v_ref, iload, 1'b0, 1'b1);
