@@ -1,4 +1,4 @@
-Output change of the regulator from 0.1 to 10 mA
+Output change of the regulator from 0.1 to 10 mA, and from 0 to 1 mA
 .include spice/hogtide.spice
 
 * SOURCES
@@ -12,9 +12,10 @@ rreference source_vref vref 1k
 creference vref 0 1p
 
 * LOAD
-* 0.1 mA to 40 us and 10 mA from 41 us, given in volts for amperes.
+* 0.1 mA to 40 us, 10 mA from 41 to 60 us, none from 61 to 80 us and 1 mA from 81 us, given in volts for amperes.
+* The steps after 60 us serve the error budget's 0 to 1 mA term and leave the 0.1 to 10 mA figure as it was.
 * The load fades below 0.1 V, as an electronic load's compliance does, so it can't pull vout below ground before start-up.
-vprogram load_program 0 pwl(0 0.1m 40u 0.1m 41u 10m)
+vprogram load_program 0 pwl(0 0.1m 40u 0.1m 41u 10m 60u 10m 61u 0 80u 0 81u 1m)
 bload vout 0 i=v(load_program)*tanh(v(vout)/20m)
 
 xdut vin 0 vout en vref hogtide
@@ -31,7 +32,7 @@ optran 0 1 1 0 10u 0
 
 * START-UP AND STEP
 * en rises at 1 us. ss_cold settles by about 28 us, and by about 5 us after the step.
-tran 10n 60u
+tran 10n 100u
 
 * FIGURES
 let time_end = time[length(time) - 1]
@@ -47,6 +48,22 @@ else
   else
     echo "load_reg: vout at 0.1 mA is $&vout_light V, outside 1.164 to 1.236 V, so the figure is printed as 999"
     echo "load_regulation_mv = 999"
+  end
+end
+
+* 0 TO 1 MA
+if time_end < 99.99u
+  echo "load_reg: the transient stopped at $&time_end s, before the end of the window 98 to 100 us"
+else
+  meas tran vout_none avg v(vout) from=78u to=80u
+  meas tran vout_one avg v(vout) from=98u to=100u
+  let regulation_one = 1000*abs(vout_none - vout_one)
+  let regulating_none = (vout_none gt 1.164)*(vout_none lt 1.236)
+  if regulating_none
+    echo "load_regulation_1ma_mv = $&regulation_one"
+  else
+    echo "load_reg: vout at no load is $&vout_none V, outside 1.164 to 1.236 V, so the figure is printed as 999"
+    echo "load_regulation_1ma_mv = 999"
   end
 end
 .endc

@@ -123,6 +123,26 @@ test load-reg-early-stop {a transient that stops at 55 us prints no figure} -bod
     printed [figures $path] load_regulation_mv
 } -cleanup { file delete -force $path } -result {}
 
+# 0 to 1 mA
+set one_ma_vout "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2 70u 1.2 71u 1.205 90u 1.205 91u 1.2)"
+test load-reg-one-known {1.205 V at no load and 1.2 V at 1 mA read 5 mV, beside the 12.5 mV figure} -body {
+    set path [variant load_reg [list \
+        "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2)" $one_ma_vout \
+        "tran 10n 60u" "tran 10n 100u"]]
+    set result [figures $path]
+    list [close_to [dict get $result load_regulation_1ma_mv] 5 0.05] [close_to [dict get $result load_regulation_mv] 12.5 0.1]
+} -cleanup { file delete -force $path } -result {1 1}
+test load-reg-one-early-stop {a transient that stops at 60 us prints the 0.1 to 10 mA figure alone} -body {
+    printed [figures $cases/measure_load_reg.sp] {load_regulation_mv load_regulation_1ma_mv}
+} -result load_regulation_mv
+test load-reg-one-dead {an output at 0.5 V with no load prints the 0 to 1 mA figure as 999} -body {
+    set path [variant load_reg [list \
+        "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2)" \
+        "voutput vout 0 pwl(0 0 20u 1.19 38.49u 1.19 38.51u 1.21 41u 1.21 42u 1.19 59.49u 1.19 59.51u 1.2 70u 1.2 71u 0.5 90u 0.5 91u 1.2)" \
+        "tran 10n 60u" "tran 10n 100u"]]
+    dict get [figures $path] load_regulation_1ma_mv
+} -cleanup { file delete -force $path } -result 999
+
 # REGULATION
 test regulation-known {averages over 38 to 40 us of vout, ve and vref2} -body {
     set result [figures $cases/measure_regulation.sp]
