@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: schematics netlists layout layout_png rules sim crossings test check clean
+.PHONY: schematics netlists layout layout_png rules sim crossings plots test check clean
 
 schematics:
 	tclsh xschem/place.tcl
@@ -24,6 +24,9 @@ sim: netlists
 
 crossings: netlists layout
 	tclsh scripts/crossings.tcl
+
+plots: netlists layout
+	tclsh scripts/plots.tcl
 
 test:
 	tclsh scripts/test.tcl

@@ -33,6 +33,7 @@ optran 0 1 1 0 10u 0
 * en rises at 1 us, and ss_cold settles by about 28 us.
 * Steps of 5 ns, because gear at 10 ns damps fast ringing and reads the undershoot low.
 tran 5n 66u
+wrdata load_step.txt v(vout)
 
 * FIGURES
 let time_end = time[length(time) - 1]

@@ -97,6 +97,7 @@ end
 * SUPPLY REJECTION
 ac dec 10 1k 10meg
 let rejection_db = db(v(vout)/v(source_vin))
+wrdata psr.txt rejection_db
 meas ac rejection_100k find rejection_db at=100k
 
 * FIGURES

@@ -58,6 +58,11 @@ let good_gate = 0
 let gain_1hz_gate = 0
 let crossings_gate = 0
 
+* LOOP CURVES
+* Each probe's loop gain is written to loop_PROBE.txt in the run's folder for the datasheet's plots.
+* The test deck of the Tian section leaves loop_files unset, so it writes nothing.
+set loop_files
+
 * SETTLED STATE FROM EN
 * op can find a live regulator where the real one stays dead, so the ac run must sit at the state that a transient from en reaches.
 tran 10n 40u
@@ -123,6 +128,9 @@ let loop_db = db(loop)
 * Whole turns are taken off the unwrapped phase so that it starts within half a turn of zero.
 let loop_phase = 180/pi*cph(loop)
 let loop_phase = loop_phase - 360*floor(loop_phase[0]/360 + 0.5)
+if $?loop_files
+  wrdata loop_{$probe}.txt loop_db loop_phase
+end
 let start_db = loop_db[0]
 let start_phase = loop_phase[0]
 

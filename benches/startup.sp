@@ -36,6 +36,7 @@ echo "disabled_current_na = $&disabled_current"
 * START-UP
 * en rises at 1 us. The last 2 us give the final value, settled by about 28 us at ss_cold.
 tran 10n 50u
+wrdata startup.txt v(vout) v(en)
 
 * FIGURES
 let time_end = time[length(time) - 1]

@@ -40,6 +40,9 @@ let loop_db = db(loop)
 * Whole turns are taken off the unwrapped phase so that it starts within half a turn of zero.
 let loop_phase = 180/pi*cph(loop)
 let loop_phase = loop_phase - 360*floor(loop_phase[0]/360 + 0.5)
+if $?loop_files
+  wrdata loop_{$probe}.txt loop_db loop_phase
+end
 let start_db = loop_db[0]
 let start_phase = loop_phase[0]
 
