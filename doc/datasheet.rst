@@ -1,0 +1,199 @@
+hogtide datasheet (draft)
+=========================
+
+hogtide is a capacitor-less low-dropout regulator on IHP SG13G2 that makes 1.2 V for the analog domain of a wearable biosensor chip. Every device is sg13_hv. The loop is gate-pole dominant, with a loop-gain booster and current-buffer compensation, and a 200 pF cap_cmim output capacitor on chip. The output is three times an outside reference of 0.4 V, set by a resistor divider of ratio 3. Its main figure is supply rejection held over the whole load range.
+
+This is a first draft. The electrical characteristics are not filled in yet, and the error budget below shows one term over its plan.
+
+Pins
+----
+
+The pins are those of the top level, the subcircuit hogtide in the top-level netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - supply
+     - Input supply, 1.5 to 2.0 V. It also feeds the pass device.
+   * - vss
+     - supply
+     - Ground.
+   * - vout
+     - output
+     - Regulated 1.2 V output, 0 to 10 mA. The 200 pF output capacitor is on chip.
+   * - en
+     - input
+     - Enable, active high, logic at the input's level. With en low every block is off.
+   * - vref
+     - input
+     - Reference of 0.4 V from outside. It drives the gate of the error amplifier's input device only.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Input voltage
+     - 1.5 to 2.0 V
+   * - Load current
+     - 0 to 10 mA
+   * - Output capacitance
+     - 200 pF of cap_cmim on chip, none outside
+   * - Temperature
+     - -20 to 85 C
+   * - Reference
+     - 0.4 V from outside
+
+The corners of the specification are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case).
+
+Electrical characteristics
+--------------------------
+
+The table of this section comes from the sign-off run `signoff run signoff/hogtide.toml`, and is not filled in yet.
+
+Error budget
+------------
+
+The output error before trim is the output_error row, the mean and three sigma of vout under mismatch at 1 mA at every corner, with a limit of 3 % (36 mV). We split it into three terms, each from its own bench, and set their sum against the whole regulator.
+
+- Amplifier offset. The amplifier_offset bench holds vout at 1.2 V with a source and drives vfb. It finds the vfb at which the pass device carries 1 mA plus the divider's current (17.7 to 37.6 uA over the corners), by a DC sweep of vfb in steps of 0.2 mV and then of 1 uV. The offset at vfb, times the divider's ratio of 3, is the term at vout. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here.
+- Divider ratio. The divider_ratio bench holds vout at 1.2 V, loads vfb with the error amplifier and its bias, and prints vref times the ratio less 3.
+- Load regulation. The load_reg bench prints the change of vout from no load to 1 mA, beside its 0.1 to 10 mA figure. It runs at 1.5 V and at -20 and 85 C at each corner, with no mismatch.
+
+The random terms add in quadrature and their means add directly. The load-regulation term is systematic and adds directly, with the sign that widens the band.
+
+The figures in the table are in mV at vout. For the two mismatch terms and the sum, each is the mean minus and plus three sigma of 30 samples. The view is the extracted core, which is the error amplifier and booster extracted from their layouts by Magic with the other leaves from their schematics. signoff marks these rows "on the schematic", as the Results section of the README explains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 10 10 10 10 16
+
+   * - Term
+     - Run
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - Planned budget
+   * - Amplifier offset
+     - amplifier_offset, 30 samples at each corner
+     - -18.2 to +16.7
+     - -17.1 to +16.1
+     - -21.1 to +17.9
+     - -22.5 to +18.8
+     - 10.8 (input pair 7, load 8 and booster 2 in quadrature)
+   * - Divider ratio
+     - divider_ratio, 30 samples at each corner
+     - -3.7 to +4.7
+     - -3.7 to +4.7
+     - -3.7 to +4.7
+     - -3.7 to +4.7
+     - 6
+   * - Load regulation, 0 to 1 mA
+     - load_reg, 1.5 V, -20 and 85 C
+     - 0.007 to 0.039
+     - 0.007 to 0.031
+     - 0.009 to 0.061
+     - 0.009 to 0.039
+     - 4
+   * - Sum of the terms
+     - quadrature of the random terms, load term added
+     - -18.3 to +17.8
+     - -17.1 to +17.2
+     - -21.1 to +18.9
+     - -22.5 to +19.7
+     - 17
+   * - Whole regulator, output_error
+     - output_error, 30 samples at each corner
+     - -18.5 to +17.2
+     - -17.3 to +16.6
+     - -21.2 to +18.2
+     - -22.7 to +19.2
+     - 36, the limit
+
+.. list-table:: Mean and sigma of the mismatch terms, mV at vout
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - Amplifier offset, mean
+     - -0.75
+     - -0.46
+     - -1.60
+     - -1.87
+   * - Amplifier offset, sigma
+     - 5.83
+     - 5.54
+     - 6.49
+     - 6.89
+   * - Divider ratio, mean
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
+   * - Divider ratio, sigma
+     - 1.39
+     - 1.39
+     - 1.39
+     - 1.39
+
+The amplifier and divider figures come from `signoff sim signoff/hogtide.toml amplifier_offset divider_ratio -j 3` at the commit that adds those benches. The load-regulation figures come from `signoff sim signoff/hogtide.toml load_reg -j 3` at the commit that adds the 0 to 1 mA figure. The whole regulator's row is the README's Results table, from one `signoff run signoff/hogtide.toml` at the commit that adds that table, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
+
+We read the table as follows.
+
+- The sum of the terms lies within 0.7 mV of the whole regulator's band at every corner, so the three runs account for the output error.
+- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The amplifier_offset row misses its limit and stands on the pending list.
+- The divider's ratio takes 4.2 mV at three sigma, inside its 6 mV. Its ratio depends on matching alone, so its spread is the same at every corner.
+- The load-regulation term is below 0.1 mV, far inside its 4 mV. The loop's DC gain is very high (in a run at tt with no mismatch the pass current moved by about 0.6 mA per microvolt of vfb near 1 mA), so the amplifier bench at 1 mA already holds the loop's error at that load, and the term adds almost nothing.
+- The whole regulator's output error of -22.7 to +19.2 mV at worst still meets the 36 mV limit, with the amplifier's share over its plan.
+- The plan states its total as 17 mV. Its terms as listed give 16.4 mV, the root sum of 7, 8, 2 and 6 mV plus 4 mV.
+
+Plots
+-----
+
+The plots are written by `make plots` (scripts/plots.tcl), which runs the benches through `signoff sim signoff/hogtide.toml` with the extracted core and draws the curves that they write into their run folders. Each run is at its corner's temperature.
+
+.. image:: plots/psr_tt.png
+
+.. image:: plots/psr_ss_cold.png
+
+.. image:: plots/psr_ff_hot.png
+
+.. image:: plots/psr_ss_hot.png
+
+Supply rejection from 1 kHz to 10 MHz at 0, 1 and 10 mA and 1.5 V in, from the psr bench at each corner. In these runs it is -36.4 dB at worst at 100 kHz (ss_hot, no load). At 1 kHz it reaches -76 to -86 dB at tt, ss_cold and ff_hot, but only about -54 dB at ss_hot, where the rejection stays flat up to about 10 kHz. The 10 mA curve rises to -10 to -12 dB at 10 MHz at every corner. The psr_100k row also runs at -20 and 85 C at every corner, which these plots leave out.
+
+.. image:: plots/loop_gain_tt.png
+
+Loop gain with the probe at vfb, by Tian's method, at 0, 1 and 10 mA at tt (1.8 V, 27 C), from the stability bench. The gain at 1 Hz is 111 to 125 dB, and it crosses unity at 0.66 to 0.76 MHz with 64 to 78 degrees of margin. Below crossover the phase dips to about -165 degrees near 20 kHz and recovers before unity gain.
+
+.. image:: plots/load_step.png
+
+The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the load_step bench at each corner. The undershoot is 31.8 to 35.3 mV, and the overshoot on release 37 to 61 mV, the largest at ss_cold.
+
+.. image:: plots/startup_tt.png
+
+Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.9 us after en, and overshoots by 0.04 % at most.
+
+What was not run
+----------------
+
+- The error amplifier's input pair, its load and the booster were not run as separate terms, so the plan's three lines for them have one figure between them.
+- The error-budget benches ran at each corner's own input and temperature, and at no other input or temperature.
+- The load-regulation term ran with no mismatch, at 1.5 V only.
+- The whole regulator's output_error was not run again for this draft. Its figures are the README's.
+- The plots are at each corner's own temperature only. The loop gain and start-up are at tt only, and the loop gain with the probe at the pass gate is not plotted.
+- The electrical characteristics table is not filled in.

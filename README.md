@@ -77,7 +77,7 @@ All figures below come from one `signoff run signoff/hogtide.toml` at the commit
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k and both margins run at -20 and 85 C at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-`signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs. The model, its fault, the datasheet and schematics drawn as sources (review case R4) are not built yet, and `signoff/pending` lists them.
+`signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs. The model, its fault, the datasheet's electrical characteristics and schematics drawn as sources (review case R4) are not built yet, and `signoff/pending` lists them. The draft datasheet holds the error budget and the plots.
 
 ## Use
 
@@ -85,6 +85,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitor
 - `make sim` netlists the schematics and runs the benches at the typical corner, then prints their figures.
 - `make layout` builds the drawn core's GDS in build/layout/, and `make layout_png` draws doc/core_layout.png from it.
 - `make rules` prints our own measure of LU.b and the wide-metal spacing rules on the drawn core.
+- `make plots` runs the psr, stability, load_step and startup benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves that the benches write into their run folders. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
 - `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. It took 43 minutes at the commit that adds doc/crossings.rst and is not part of CI.
 - `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests and rule measures, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -92,6 +93,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Documents
 
+- `doc/datasheet.rst` is the draft datasheet, with the error budget and the plots.
 - `doc/design_review.rst` holds the reviews of the plan and of the first circuit, each case with its fix and the run that covers it.
 - `doc/design_notes.rst` holds each design failure met, with its cause and fix.
 - `doc/crossings.rst` holds the runs at the crossings of the specification's ranges, misses included.
