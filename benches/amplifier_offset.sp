@@ -63,7 +63,7 @@ if degen < 0.046
 end
 
 * COARSE SWEEP
-* The pass current falls as vfb rises, steeply over a few millivolts around the offset.
+* The pass current falls as vfb rises, from tens of milliamperes to nothing within about 40 uV at tt.
 let coarse_start = reference - 40m
 let coarse_stop = reference + 40m
 dc vfeedback $&coarse_start $&coarse_stop 0.2m
