@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: schematics netlists layout layout_png rules sim crossings model curves test check clean
+.PHONY: schematics netlists layout layout_png rules sim crossings model curves plots test check clean
 
 schematics:
 	tclsh xschem/place.tcl
@@ -30,6 +30,9 @@ model:
 
 curves: netlists layout
 	tclsh scripts/curves.tcl
+
+plots: netlists layout
+	tclsh scripts/plots.tcl
 
 test:
 	tclsh scripts/test.tcl
