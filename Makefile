@@ -2,10 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: schematics netlists layout layout_png rules sim crossings test check clean
-
-schematics:
-	tclsh xschem/place.tcl
+.PHONY: netlists layout layout_png rules sim crossings test check clean
 
 netlists:
 	tclsh scripts/netlist.tcl
