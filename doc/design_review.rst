@@ -120,8 +120,8 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
    * - R4
      - The leaves' source is one netlist inside xschem/place.tcl, which writes label grids.
      - style
-     - Not done in this cut. The schematics stay generated until the next cut.
-     - the schematics row of the pending list
+     - The error amplifier, booster and bias are drawn in xschem as the sources, with vin at the top, vss at the bottom, wires between devices and labels only for bias lines, enables and ports. A text beside each device gives the reason for its size. The pass device, divider and output capacitor are redrawn the same way. The generator and its make target are gone, and the start-up fault now patches the bias schematic.
+     - `make netlists` before and after the redrawing gives the same device lines in every cell. `signoff sim signoff/hogtide.toml BENCH --corner tt -j 2` for regulation, psr, stability, load_step, load_reg, output_error, quiescent and startup prints the same figures before and after. `signoff run signoff/hogtide_core.toml` ends SIGNOFF PASS with LVS clean.
    * - R5
      - The class-A driver sinks less than the 30 uA that DR10 asked for.
      - none while undershoot holds
