@@ -72,9 +72,11 @@ foreach load $loads {
             set w [open $folder/parameters.svh w]
             puts $w "$text,\n    .time_step($step)"
             close $w
-            if {[catch {exec iverilog -g2012 -I $folder -o $folder/ripple.vvp $root/model/hogtide.sv $root/model/ripple.sv 2>@1} message]} {
-                fail "iverilog: $message"
-            }
+            # iverilog looks for an include in the working folder first, so it compiles from the variant's own
+            cd $folder
+            set built [catch {exec iverilog -g2012 -I . -o ripple.vvp $root/model/hogtide.sv $root/model/ripple.sv 2>@1} message]
+            cd ..
+            if {$built} { fail "iverilog: $message" }
         }
         catch {exec vvp -n $folder/ripple.vvp +load=$load +frequency=$frequency 2>@1} text
         if {![regexp {psr_db = (\S+)} $text -> value]} { fail "the model gave no rejection at $frequency Hz and $load A: $text" }
