@@ -52,10 +52,17 @@ else
   meas tran ready_time when v(vout)=$&level_95 rise=1 td=$&enable_time
   meas tran vout_peak max v(vout) from=1u to=50u
   let crossings_found = (enable_time gt 0)*(ready_time gt enable_time)
+  * A dead output crosses 95 % of its own tiny final value at once, so the final value must be regulated.
+  let final_regulated = (vout_final ge 1.164)*(vout_final le 1.236)
   if crossings_found = 0
     echo "startup: no en crossing, or vout never reached 95 % of its final value $&vout_final V after it"
     echo "startup_us = 999"
-  else
+  end
+  if crossings_found * (1 - final_regulated)
+    echo "startup: the final value $&vout_final V is outside 1.164 to 1.236 V"
+    echo "startup_us = 999"
+  end
+  if crossings_found * final_regulated
     let startup = (ready_time - enable_time)*1e6
     echo "startup_us = $&startup"
   end

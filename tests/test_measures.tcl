@@ -76,6 +76,14 @@ test startup-dead {vout held at 0 V gives 999 and no overshoot} -body {
     set result [figures $path]
     list [dict get $result startup_us] [printed $result overshoot_pct]
 } -cleanup { file delete -force $path } -result {999 {}}
+test startup-dead-drift {a dead vout that drifts to 6 uV gives 999} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 10u 6u)"]]
+    dict get [figures $path] startup_us
+} -cleanup { file delete -force $path } -result 999
+test startup-low-final {a vout that settles at 1.1 V, below the window, gives 999} -body {
+    set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.1)"]]
+    dict get [figures $path] startup_us
+} -cleanup { file delete -force $path } -result 999
 test startup-early-stop {a transient that stops at 45 us prints no figure} -body {
     set path [variant startup {"tran 10n 50u" "tran 10n 45u"}]
     printed [figures $path] {startup_us overshoot_pct}
