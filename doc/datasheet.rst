@@ -1,9 +1,9 @@
-hogtide datasheet (draft)
-=========================
+hogtide datasheet
+=================
 
 hogtide is a capacitor-less low-dropout regulator on IHP SG13G2 that makes 1.2 V for the analog domain of a wearable biosensor chip. Every device is sg13_hv. The loop is gate-pole dominant, with a loop-gain booster and current-buffer compensation, and a 200 pF cap_cmim output capacitor on chip. The output is three times an outside reference of 0.4 V, set by a resistor divider of ratio 3. Its main figure is supply rejection held over the whole load range.
 
-This is a first draft. The electrical characteristics are not filled in yet, and the error budget below shows one term over its plan.
+Every figure below names the run that made it and its view. The extracted core is the error amplifier and booster extracted from their layouts by Magic, with bias, pass_device, divider and output_cap from their schematics. The model is the real-number SystemVerilog model of `model/hogtide.sv`.
 
 Pins
 ----
@@ -58,7 +58,124 @@ The corners of the specification are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, re
 Electrical characteristics
 --------------------------
 
-The table of this section comes from the sign-off run `signoff run signoff/hogtide.toml`, and is not filled in yet.
+All figures in this table come from one `signoff run signoff/hogtide.toml` at the commit that adds this table, on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 10 14 10 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+   * - Output voltage
+     - 0 and 10 mA, 1.5 and 2.0 V
+     - 1.197 V
+     - 1.198 to 1.199 V
+     - 1.199 V
+     - 1.164 to 1.236 V
+   * - Supply rejection at 100 kHz, no load
+     - 1.5 V, -20 and 85 C
+     - -48.3 dB
+     - -46.9 to -45.8 dB
+     - -36.4 dB
+     - -26 dB
+   * - Supply rejection at 100 kHz, 0.1 mA
+     - 1.5 V, -20 and 85 C
+     - -48.4 dB
+     - -47.0 to -45.9 dB
+     - -36.5 dB
+     - -26 dB
+   * - Supply rejection at 100 kHz, 1 mA
+     - 1.5 V, -20 and 85 C
+     - -48.8 dB
+     - -47.6 to -46.3 dB
+     - -36.7 dB
+     - -26 dB
+   * - Supply rejection at 100 kHz, 10 mA
+     - 1.5 V, -20 and 85 C
+     - -46.6 dB
+     - -41.6 to -39.3 dB
+     - -34.8 dB
+     - -26 dB
+   * - Phase margin at vfb, no load
+     - 1.5 and 2.0 V, -20 and 85 C
+     - 59.2 deg
+     - 61.8 to 65.4 deg
+     - 67.7 deg
+     - 45 deg min
+   * - Phase margin at vfb, 1 mA
+     - 1.5 and 2.0 V, -20 and 85 C
+     - 71.8 deg
+     - 75.3 to 76.8 deg
+     - 78.2 deg
+     - 45 deg min
+   * - Phase margin at vfb, 10 mA
+     - 1.5 and 2.0 V, -20 and 85 C
+     - 71.0 deg
+     - 75.1 to 78.1 deg
+     - 79.4 deg
+     - 45 deg min
+   * - Phase margin at the pass gate
+     - 0, 1 and 10 mA, 1.5 and 2.0 V, -20 and 85 C
+     - 66.5 deg
+     - 66.5 to 97.1 deg
+     - 98.4 deg
+     - 45 deg min
+   * - Undershoot, 0.1 to 10 mA in 1 us
+     - 1.5 V
+     - 31.8 mV
+     - 33.2 mV
+     - 35.3 mV
+     - 200 mV
+   * - Load regulation, 0.1 to 10 mA
+     - 1.5 V, -20 and 85 C
+     - 0.03 mV
+     - 0.03 to 0.09 mV
+     - 0.10 mV
+     - 10 mV
+   * - Output error before trim
+     - 1 mA, corner's input and temperature
+     - -1.89 %
+     - -1.54 to +1.43 %
+     - +1.60 %
+     - -3 to +3 %
+   * - Quiescent current
+     - no load, enabled, tt only
+     -
+     - 55.5 uA
+     -
+     - 120 uA
+   * - Start-up time, en to 95 % of vout
+     - 0 and 10 mA
+     - 5.0 us
+     - 7.9 us
+     - 13.4 us
+     - 20 us
+   * - Start-up overshoot
+     - 0 and 10 mA
+     - 0.00 %
+     - 0.03 to 0.04 %
+     - 0.04 %
+     - 5 %
+   * - Input current with en low
+     - no load, op with en low
+     - 0.0002 nA
+     - 0.07 nA
+     - 14.4 nA
+     - none
+   * - Model against transistors, rejection at 100 kHz
+     - 0, 0.1, 1 and 10 mA, 1.5 V, corner's temperature
+     - 0.28 dB
+     - 0.43 dB
+     - 0.69 dB
+     - 3 dB
+
+The worst rejection is at ss_hot with no load and at ss_cold's passives with 10 mA at 85 C. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
+
+The model's figure is the largest disagreement over the four loads at each corner: 0.43 dB at tt, 0.69 dB at ss_cold, 0.28 dB at ff_hot and 0.44 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
 
 Error budget
 ------------
@@ -150,12 +267,12 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 1.39
      - 1.39
 
-The amplifier and divider figures come from `signoff sim signoff/hogtide.toml amplifier_offset divider_ratio -j 3` at the commit that adds those benches. The load-regulation figures come from `signoff sim signoff/hogtide.toml load_reg -j 3` at the commit that adds the 0 to 1 mA figure. The whole regulator's row is the README's Results table, from one `signoff run signoff/hogtide.toml` at the commit that adds that table, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
+The amplifier and divider figures come from `signoff sim signoff/hogtide.toml amplifier_offset divider_ratio -j 3` at the commit that adds those benches, and the signoff run of the electrical characteristics gave the same bands. The load-regulation figures come from `signoff sim signoff/hogtide.toml load_reg -j 3` at the commit that adds the 0 to 1 mA figure. The whole regulator's row is the README's Results table, from one `signoff run signoff/hogtide.toml` at the commit that adds that table, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
 
 We read the table as follows.
 
 - The sum of the terms lies within 0.7 mV of the whole regulator's band at every corner, so the three runs account for the output error.
-- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The amplifier_offset row misses its limit and stands on the pending list.
+- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The plan gave the booster 2 mV because it counted on the error amplifier's gain ahead of it, but the error amplifier is built with only about 5 dB of gain (1.47), so the booster's 4/2 um input pair (about 2.2 mV sigma for the pair at the kit's 4.5 mV um) reaches vfb almost whole. The row amplifier_offset keeps the plan's 10.8 mV as a stretch row, printed as missed, and output_error gates the sum against the specification's 36 mV.
 - The divider's ratio takes 4.2 mV at three sigma, inside its 6 mV. Its ratio depends on matching alone, so its spread is the same at every corner.
 - The load-regulation term is below 0.1 mV, far inside its 4 mV. The loop's DC gain is very high (in a run at tt with no mismatch the pass current moved by about 0.6 mA per microvolt of vfb near 1 mA), so the amplifier bench at 1 mA already holds the loop's error at that load, and the term adds almost nothing.
 - The whole regulator's output error of -22.7 to +19.2 mV at worst still meets the 36 mV limit, with the amplifier's share over its plan.
@@ -188,12 +305,31 @@ The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the l
 
 Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.9 us after en, and overshoots by 0.04 % at most.
 
+Model
+-----
+
+The real-number model agrees with the transistors within 0.69 dB on the rejection at 100 kHz at every corner and load, as the table above gives. `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit.
+
+.. image:: plots/model_psr.png
+
+From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors.
+
+.. image:: plots/model_load_step.png
+
+The model's load step follows the transistors' within a few millivolts: 33 mV of undershoot against 33.2 mV, and the peak on release.
+
+Crossings
+---------
+
+`make crossings` ran the shortest bench of each block (regulation, psr, stability, load_step and startup) on the extracted core at the crossings that the specification's ranges allow: slow and cold, fast and hot at the lowest input, and the passives at the corner opposite the transistors, each at 1.5 and 2.0 V and -20 and 85 C. No row missed in any of its 30 runs, which doc/crossings.rst lists with their figures. They ran at the commit that adds doc/crossings.rst, with the same circuit as this datasheet.
+
 What was not run
 ----------------
 
 - The error amplifier's input pair, its load and the booster were not run as separate terms, so the plan's three lines for them have one figure between them.
 - The error-budget benches ran at each corner's own input and temperature, and at no other input or temperature.
 - The load-regulation term ran with no mismatch, at 1.5 V only.
-- The whole regulator's output_error was not run again for this draft. Its figures are the README's.
 - The plots are at each corner's own temperature only. The loop gain and start-up are at tt only, and the loop gain with the probe at the pass gate is not plotted.
-- The electrical characteristics table is not filled in.
+- The model was compared with the transistors on rejection at 100 kHz at every corner and, in `make curves`, over frequency and on the load step at tt only. Its start-up, line steps and loads above 10 mA were not compared.
+- No mismatch was run with the core extracted in the drawn core's own configuration, and signoff runs neither antenna nor density rules.
+- The output capacitor, divider, bias and pass device are not drawn, so their parasitics are those of their schematics.

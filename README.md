@@ -54,9 +54,28 @@ The picture is made by `make layout_png` from the GDS. `signoff run signoff/hogt
 
 These figures are from `make rules` at the commit that adds this table. A class with no pair of shapes in it prints no space, and the script says so.
 
+## Model
+
+`model/hogtide.sv` is a real-number SystemVerilog model of the regulator for the chip's top-level simulations. Its ports are those of the transistor top, with vin, vss, vref and vout as real and en as logic, plus the load current iload as a real input. It steps at a fixed time step (1 ns by default) by backward Euler. Each step solves the gate and vout nodes as a 2 by 2 system, with every other state a first-order section. The equations are these:
+
+- DC output from vref, the input offset and the divider's ratio, with the output resistance that the gate's own conductance against the booster's DC transconductance leaves.
+- The error amplifier as a gain from vfb to ve - vref2, with a gain and a lead from vin.
+- The booster as a transconductance into the gate, its DC level falling through its pole to the level above it (its left-half-plane zero), behind the driver's pole.
+- The current buffer as Cc's current into the gate behind the buffer's pole, and the gate's capacitance and conductance to ground and to vin, which is the supply path that the loop divides.
+- The pass device as a drain current that is a smooth curve through the four load points, with its gm, gds, Cgd and Cdb there, and the output capacitor through its damping resistor.
+- The enable clamp, the soft-start ramp and the load's compliance below 0.1 V, as in the benches.
+
+Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA) are blended by the logarithm of the pass current. The defaults are the tt fit. With en high at time zero the model starts at its operating point, and with en low it starts off.
+
+The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`) fits every parameter at its corner from the blocks alone, each loaded with its next stage, at 1.5 V in with vout held at 1.2 V. The pass device runs at each load. The booster, with the pass device as its load, is balanced by bisection on ve, and its Norton admittances at the gate come from ac runs with each input in turn. The error amplifier, with the booster as its load, gives the gain, the offset and the supply feed. The divider, the output capacitor and the soft start run alone. The bench then runs the model with a 1 mV, 100 kHz ripple on vin at 0, 0.1, 1 and 10 mA in Icarus, runs the whole regulator's supply rejection at the same points in its own decks, and prints the largest disagreement as psr_error_db, judged by the row model_psr.
+
+`make model` runs the model's self-checking testbench (`model/testbench.sv`): start-up from en, a 0.1 to 10 mA load step with 1 us edges, a ripple at 10 mA and shut-down, with a failure printed for any unknown or out-of-range output. `make curves` draws the model's supply rejection from 1 kHz to 10 MHz and its load step beside the transistors' own at tt.
+
+![Supply rejection of the model and the transistors at tt](doc/plots/model_psr.png)
+
 ## Results
 
-All figures below come from one `signoff run signoff/hogtide.toml` at the commit that adds this table. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error is mean minus and plus three sigma of 30 mismatch samples.
+All figures below come from one `signoff run signoff/hogtide.toml` at the commit that last changed this table. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error is mean minus and plus three sigma of 30 mismatch samples.
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -71,13 +90,17 @@ All figures below come from one `signoff run signoff/hogtide.toml` at the commit
 | quiescent | 120 uA or less | extracted core | 55.5 uA | not run | not run | not run | met |
 | startup_time | 20 us or less | extracted core | 7.9 us | 13.4 us | 7.4 us | 5.0 us | met |
 | startup_overshoot | 5 % or less | extracted core | 0.04 % | 0.02 % | 0.00 % | 0.02 % | met |
-| model_psr | 3 dB or less | model | | | | | open, the model is not built |
+| model_psr | 3 dB or less | model against extracted core | 0.43 dB | 0.69 dB | 0.44 dB | 0.28 dB | met |
+| divider_ratio (project row) | -6 to +6 mV at vout | schematic (divider) | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | met |
+| amplifier_offset (project stretch row) | -10.8 to +10.8 mV at vout | extracted core | -18.2 to +16.7 mV | -17.1 to +16.1 mV | -22.5 to +18.8 mV | -21.1 to +17.9 mV | missed, gates nothing |
 | psr_100k_stretch | -32 dB or better | extracted core | -39.3 dB | -34.8 dB | -36.4 dB | -44.1 dB | met |
 | undershoot_stretch | 120 mV or less | extracted core | 33.2 mV | 35.3 mV | 32.8 mV | 31.8 mV | met |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k and both margins run at -20 and 85 C at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-`signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs. The model, its fault, the datasheet's electrical characteristics and schematics drawn as sources (review case R4) are not built yet, and `signoff/pending` lists them. The draft datasheet holds the error budget and the plots.
+The run ends SIGNOFF PASS. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs.
+
+The amplifier_offset row keeps the error budget's planned share for the error amplifier and booster, which the built amplifier misses (doc/datasheet.rst, Error budget). It is a stretch row, and output_error gates the whole error against the specification's 3 %.
 
 ## Use
 
@@ -85,14 +108,16 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitor
 - `make layout` builds the drawn core's GDS in build/layout/, and `make layout_png` draws doc/core_layout.png from it.
 - `make rules` prints our own measure of LU.b and the wide-metal spacing rules on the drawn core.
 - `make plots` runs the psr, stability, load_step and startup benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves that the benches write into their run folders. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
+- `make model` runs the model's self-checking testbench in Icarus.
+- `make curves` fits the model at tt through the model bench, then draws its supply rejection and load step beside the transistors' into doc/plots/. It needs gnuplot-nox as `make plots` does.
 - `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. It took 43 minutes at the commit that adds doc/crossings.rst and is not part of CI.
-- `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests and rule measures, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+- `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests, the rule measures and the model's testbench, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Other tools are xschem, ngspice, KLayout with its Python module (`$PYTHON_EXE`), Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing and runs `make check`.
+The project needs `signoff`, the sign-off command installed on the design machines. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Other tools are xschem, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module (`$PYTHON_EXE`), Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing and runs `make check`.
 
 ## Documents
 
-- `doc/datasheet.rst` is the draft datasheet, with the error budget and the plots.
+- `doc/datasheet.rst` is the datasheet, with the electrical characteristics over the corners, the error budget and the plots.
 - `doc/design_review.rst` holds the reviews of the plan and of the first circuit, each case with its fix and the run that covers it.
 - `doc/design_notes.rst` holds each design failure met, with its cause and fix.
 - `doc/crossings.rst` holds the runs at the crossings of the specification's ranges, misses included.
