@@ -132,3 +132,38 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
      - blocks output_error
      - A cascode at the buffer's density under the sink diode, so the 4x copy is exact, and degenerated secondary-amplifier loads that balance with vs at vsd. The offset fell to 0.01 mV and the output error to -1.89 to +1.60 % at ss_hot.
      - output_error, 30 samples at every corner
+
+Review of the whole circuit with its model
+------------------------------------------
+
+With the model, the error budget and the drawn schematics in place, the whole circuit and its benches were read again as a designer would, for operation, limits and mode changes, and budgets. The cases below are those that a run confirmed. Figures are from the extracted core unless the case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - With the start-up device wired to nbias the regulator stays dead (vout about 6 uV), yet the startup bench printed a start-up time of 0.007 to 2.05 us. vout crossed 95 % of its own tiny final value at once.
+     - false pass of startup_time
+     - The bench prints 999 unless the final value lies in the regulation window, 1.164 to 1.236 V. Two new measurement tests hold a dead output that drifts to 6 uV and one that settles at 1.1 V.
+     - the fault startup_dead_time, which fails startup_time; tests/test_measures.tcl
+   * - M2
+     - The error amplifier and booster give -22.5 to +18.8 mV at vout at three sigma (ss_hot), against the plan's 10.8 mV for them. The booster's 4/2 um pair sits behind an error amplifier of only 1.47 V/V, so its offset reaches vfb almost whole.
+     - none while output_error holds
+     - Kept. The whole output error is -1.89 to +1.60 %, inside 3 %. The plan's share stays as the stretch row amplifier_offset, printed as missed.
+     - output_error and amplifier_offset, 30 samples at every corner
+   * - M3
+     - At ss_hot the first model missed the transistors' rejection by 6.3 dB at no load. The error amplifier's output moves with vin (2.9 mV/V at 100 kHz at ss_hot), which the model left out. The same feed sets the flat -54 dB rejection below 10 kHz at ss_hot.
+     - blocked model_psr
+     - The model bench measures that feed and the model adds it. The agreement is 0.28 to 0.69 dB at every corner. The design notes give the steps.
+     - model_psr at every corner
+   * - M4
+     - Above 300 kHz at 0 and 1 mA the model reads up to 10 dB better than the transistors (-42 against -31.5 dB at 1 MHz, no load, tt). Its gate admittances are fitted as a conductance and a capacitance exact at 100 kHz.
+     - risks records taken from the model above 300 kHz
+     - Not fixed. The datasheet says that rejection above 300 kHz at light load comes from the transistors, and the row is at 100 kHz.
+     - `make curves`, doc/plots/model_psr.png
