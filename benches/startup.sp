@@ -70,6 +70,10 @@ else
   if overshoot < 0
     let overshoot = 0
   end
+  * A dead output's overshoot divides by microvolts, so it too needs a regulated final value.
+  if final_regulated = 0
+    let overshoot = 999
+  end
   echo "overshoot_pct = $&overshoot"
 end
 .endc

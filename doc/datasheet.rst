@@ -272,7 +272,7 @@ The amplifier and divider figures come from `signoff sim signoff/hogtide.toml am
 We read the table as follows.
 
 - The sum of the terms lies within 0.7 mV of the whole regulator's band at every corner, so the three runs account for the output error.
-- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The plan gave the booster 2 mV because it counted on the error amplifier's gain ahead of it, but the error amplifier is built with only about 5 dB of gain (1.47), so the booster's 4/2 um input pair (about 2.2 mV sigma for the pair at the kit's 4.5 mV um) reaches vfb almost whole. The row amplifier_offset keeps the plan's 10.8 mV as a stretch row, printed as missed, and output_error gates the sum against the specification's 36 mV.
+- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The plan gave the booster 2 mV because it counted on the error amplifier's gain ahead of it, but the error amplifier is built with only about 5 dB of gain (1.47), so the booster's 4/2 um input pair (about 2.2 mV sigma for the pair at the kit's 4.5 mV um) reaches vfb almost whole. The row amplifier_offset holds the plan's 10.8 mV, misses it and stands on the pending list, while output_error meets the specification's 36 mV for the sum.
 - The divider's ratio takes 4.2 mV at three sigma, inside its 6 mV. Its ratio depends on matching alone, so its spread is the same at every corner.
 - The load-regulation term is below 0.1 mV, far inside its 4 mV. The loop's DC gain is very high (in a run at tt with no mismatch the pass current moved by about 0.6 mA per microvolt of vfb near 1 mA), so the amplifier bench at 1 mA already holds the loop's error at that load, and the term adds almost nothing.
 - The whole regulator's output error of -22.7 to +19.2 mV at worst still meets the 36 mV limit, with the amplifier's share over its plan.
@@ -312,7 +312,7 @@ The real-number model agrees with the transistors within 0.69 dB on the rejectio
 
 .. image:: plots/model_psr.png
 
-From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors.
+From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
 
 .. image:: plots/model_load_step.png
 

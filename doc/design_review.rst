@@ -136,7 +136,7 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
 Review of the whole circuit with its model
 ------------------------------------------
 
-With the model, the error budget and the drawn schematics in place, the whole circuit and its benches were read again as a designer would, for operation, limits and mode changes, and budgets. The cases below are those that a run confirmed. Figures are from the extracted core unless the case says otherwise.
+With the model, the error budget and the drawn schematics in place, the whole circuit, its benches and the model were read again as a designer would, for operation, limits and mode changes, and budgets. M1 to M4 came from this cut's own runs. M5 to M10 came from a second reading with its own runs (plain ngspice decks on the extracted core at one thread, schematic what-ifs and Icarus runs of the model), whose figures are given as that reading found them and were not run again here, except where the case says so. Figures are from the extracted core unless the case says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ With the model, the error budget and the drawn schematics in place, the whole ci
    * - M2
      - The error amplifier and booster give -22.5 to +18.8 mV at vout at three sigma (ss_hot), against the plan's 10.8 mV for them. The booster's 4/2 um pair sits behind an error amplifier of only 1.47 V/V, so its offset reaches vfb almost whole.
      - none while output_error holds
-     - Kept. The whole output error is -1.89 to +1.60 %, inside 3 %. The plan's share stays as the stretch row amplifier_offset, printed as missed.
+     - Open. The whole output error is -1.89 to +1.60 %, inside 3 %, but the row amplifier_offset holds the plan's share and stands on the pending list. A wider input pair (M5) is the first step.
      - output_error and amplifier_offset, 30 samples at every corner
    * - M3
      - At ss_hot the first model missed the transistors' rejection by 6.3 dB at no load. The error amplifier's output moves with vin (2.9 mV/V at 100 kHz at ss_hot), which the model left out. The same feed sets the flat -54 dB rejection below 10 kHz at ss_hot.
@@ -167,3 +167,33 @@ With the model, the error budget and the drawn schematics in place, the whole ci
      - risks records taken from the model above 300 kHz
      - Not fixed. The datasheet says that rejection above 300 kHz at light load comes from the transistors, and the row is at 100 kHz.
      - `make curves`, doc/plots/model_psr.png
+   * - M5
+     - At ss_hot, 1.5 V, 10 mA the error amplifier's tail XMT has 0.192 V across it against a saturation voltage of 0.216 V (gm/gds 7.5, about 560 at ss_cold), because the 20/3 um pair runs in strong inversion. This is the supply feed of M3 and the flat -54 dB below 10 kHz at ss_hot.
+     - risks psr_100k at hot
+     - Not fixed in this cut, since it needs the drawn error amplifier redrawn. A 40/3 um pair in a schematic what-if gave -45.9 dB against -37.7 dB at ss_hot, 1 mA, and the worst point -36.8 against -34.5 dB, with margins at ss_hot, 2.0 V, 0 mA of 57.3 and 61.6 degrees. It should also cut the amplifier's offset of M2.
+     - psr_100k at ss_hot; listed here
+   * - M6
+     - The row amplifier_offset had been made a stretch row when its planned share was missed, which gates nothing.
+     - false pass of a gate
+     - Fixed. The row gates again and stands on the pending list with its figure.
+     - amplifier_offset; signoff/pending
+   * - M7
+     - The model's drain law 1 + (gds/I)(Vsd - 0.3) still conducts at zero or negative drop, and after a gate clamp vout is not solved again. At 10 mA the model gives 1.199 V at vin 1.2 to 1.3 V where the transistors give 1.033 to 1.166 V, and a vin ramp with en high runs vout away to 46 V.
+     - false pass of any chip-level check that uses the model in dropout or at power-up
+     - Not fixed in this cut. The model is valid at 1.5 V in and above with en high after vin is up, which README and the datasheet must state. The fix is a drain law through zero at Vsd = 0, fitted at two or three drops, and testbench cases for a vin ramp, vin below vout and a 20 mA release.
+     - listed here
+   * - M8
+     - The model runs without a warning outside its fit (1.5 V in, 0 to 10 mA), and an unknown en reads as off. At 2.0 V, 10 mA it reads -44.4 dB against -54.1 dB from the transistors, and at 20 mA -35.2 dB against -7.1 dB.
+     - risk to chip-level users, no row covers it
+     - Not fixed in this cut. The fix is a fit at 1.5 and 2.0 V blended by vin, a warning outside the fitted range and an unknown vout for an unknown en.
+     - listed here
+   * - M9
+     - Recovering from dropout (vin 1.2 V at 10 mA, then 1.5 V in 1 us), the booster has wound up with the gate at 0 V, and vout peaks at 1.378 V (+15 %) at ss_cold, above 1.236 V for 1.1 us.
+     - risk, no row of the specification covers it
+     - Not fixed in this cut. The input below 1.5 V is outside the specification's range. A limit on how far the gate falls below its regulating level, or a soft-start re-armed when vout is low, would bound it.
+     - listed here
+   * - M10
+     - With the start-up fault, startup_overshoot failed only by dividing by a final value of a few microvolts (5.33 % at ff_hot, 0 mA).
+     - near false pass of startup_overshoot
+     - Fixed. The bench prints 999 for the overshoot too unless the final value is regulated, and the measurement tests hold a dead output.
+     - tests/test_measures.tcl; startup_dead and startup_dead_time

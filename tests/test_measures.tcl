@@ -71,15 +71,16 @@ test startup-up-before-enable {vout already up before en gives 999} -body {
     set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 0.5u 1.2)"]]
     dict get [figures $path] startup_us
 } -cleanup { file delete -force $path } -result 999
-test startup-dead {vout held at 0 V gives 999 and no overshoot} -body {
+test startup-dead {vout held at 0 V gives 999 for both figures} -body {
     set path [variant startup [list $known_vout "voutput vout 0 0"]]
     set result [figures $path]
-    list [dict get $result startup_us] [printed $result overshoot_pct]
-} -cleanup { file delete -force $path } -result {999 {}}
-test startup-dead-drift {a dead vout that drifts to 6 uV gives 999} -body {
+    list [dict get $result startup_us] [dict get $result overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test startup-dead-drift {a dead vout that drifts to 6 uV gives 999 for both figures} -body {
     set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 10u 6u)"]]
-    dict get [figures $path] startup_us
-} -cleanup { file delete -force $path } -result 999
+    set result [figures $path]
+    list [dict get $result startup_us] [dict get $result overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
 test startup-low-final {a vout that settles at 1.1 V, below the window, gives 999} -body {
     set path [variant startup [list $known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.1)"]]
     dict get [figures $path] startup_us

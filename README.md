@@ -65,7 +65,7 @@ These figures are from `make rules` at the commit that adds this table. A class 
 - The pass device as a drain current that is a smooth curve through the four load points, with its gm, gds, Cgd and Cdb there, and the output capacitor through its damping resistor.
 - The enable clamp, the soft-start ramp and the load's compliance below 0.1 V, as in the benches.
 
-Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA) are blended by the logarithm of the pass current. The defaults are the tt fit. With en high at time zero the model starts at its operating point, and with en low it starts off.
+Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA) are blended by the logarithm of the pass current. The defaults are the tt fit. With en high at time zero the model starts at its operating point, and with en low it starts off. It is valid only where it was fitted: vin at 1.5 V or a little above, 0 to 10 mA, en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong, and an unknown en reads as off (review cases M7 and M8).
 
 The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`) fits every parameter at its corner from the blocks alone, each loaded with its next stage, at 1.5 V in with vout held at 1.2 V. The pass device runs at each load. The booster, with the pass device as its load, is balanced by bisection on ve, and its Norton admittances at the gate come from ac runs with each input in turn. The error amplifier, with the booster as its load, gives the gain, the offset and the supply feed. The divider, the output capacitor and the soft start run alone. The bench then runs the model with a 1 mV, 100 kHz ripple on vin at 0, 0.1, 1 and 10 mA in Icarus, runs the whole regulator's supply rejection at the same points in its own decks, and prints the largest disagreement as psr_error_db, judged by the row model_psr.
 
@@ -92,15 +92,15 @@ All figures below come from one `signoff run signoff/hogtide.toml` at the commit
 | startup_overshoot | 5 % or less | extracted core | 0.04 % | 0.02 % | 0.00 % | 0.02 % | met |
 | model_psr | 3 dB or less | model against extracted core | 0.43 dB | 0.69 dB | 0.44 dB | 0.28 dB | met |
 | divider_ratio (project row) | -6 to +6 mV at vout | schematic (divider) | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | met |
-| amplifier_offset (project stretch row) | -10.8 to +10.8 mV at vout | extracted core | -18.2 to +16.7 mV | -17.1 to +16.1 mV | -22.5 to +18.8 mV | -21.1 to +17.9 mV | missed, gates nothing |
+| amplifier_offset (project row) | -10.8 to +10.8 mV at vout | extracted core | -18.2 to +16.7 mV | -17.1 to +16.1 mV | -22.5 to +18.8 mV | -21.1 to +17.9 mV | missed, on the pending list |
 | psr_100k_stretch | -32 dB or better | extracted core | -39.3 dB | -34.8 dB | -36.4 dB | -44.1 dB | met |
 | undershoot_stretch | 120 mV or less | extracted core | 33.2 mV | 35.3 mV | 32.8 mV | 31.8 mV | met |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k and both margins run at -20 and 85 C at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-The run ends SIGNOFF PASS. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs.
+That run, made while amplifier_offset was a stretch row, ended SIGNOFF PASS. The row now gates again (review case M6), so the run ends SIGNOFF OPEN with that row alone on the pending list. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs.
 
-The amplifier_offset row keeps the error budget's planned share for the error amplifier and booster, which the built amplifier misses (doc/datasheet.rst, Error budget). It is a stretch row, and output_error gates the whole error against the specification's 3 %.
+The amplifier_offset row holds the error budget's planned share for the error amplifier and booster, which the built amplifier misses (doc/datasheet.rst, Error budget). The whole error still meets the specification's 3 % in output_error.
 
 ## Use
 
