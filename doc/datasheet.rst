@@ -316,7 +316,7 @@ From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 
 
 .. image:: plots/model_load_step.png
 
-The model's load step follows the transistors' within a few millivolts: 33 mV of undershoot against 33.2 mV, and the peak on release.
+The model's load step follows the transistors' within a few millivolts, with the same peak on release. The model's own testbench (`make model`, tt defaults) gives 33.0 mV of undershoot, against 33.2 mV from the transistors' load_step bench at tt in the signoff run of the electrical characteristics.
 
 Crossings
 ---------

@@ -159,3 +159,19 @@ The first fit of the real-number model agreed with the regulator's rejection at 
 
 - Cause: the first model took the error amplifier's output as a function of vfb alone. A frequency-domain sum of the block runs' admittances gave the model's own -42.4 dB, so the fit was exact and a path was missing. At ss_hot the difference ve - vref2 moves by 2.9 mV per volt of vin at 100 kHz, mostly in quadrature, against 0.26 mV at tt. Through the booster's transconductance that feed is about as large as the gate's own admittance to vin.
 - Fix: the model bench measures ve - vref2 against vin in the error amplifier's block run, and the model adds it as a gain and a lead on vin. The agreement is 0.28 to 0.69 dB at the four corners (`signoff sim signoff/hogtide.toml model`, error amplifier and booster extracted).
+
+Start-up time on a dead output
+------------------------------
+
+With the start-up device wired to nbias the regulator stayed off (vout about 6 uV), yet the startup bench printed a start-up time of 0.007 to 2.05 us and the overshoot failed only because it divided by microvolts.
+
+- Cause: both figures were taken against the output's own final value, which a dead output also crosses at once.
+- Fix: the bench prints 999 for both unless the final value lies in the regulation window, 1.164 to 1.236 V. The measurement tests hold a dead output, one that drifts to 6 uV and one that settles at 1.1 V, and the start-up fault has a second entry that must fail startup_time.
+
+Model runs at a long time step
+------------------------------
+
+The model's curves at 1 kHz took over ten minutes a point, and a model built for a 0.5 us step started from zero instead of from its operating point.
+
+- Cause: iverilog looks for an included file in the working folder before its -I folders, so each variant picked up the 1 ns parameters of the run folder. Separately, the model tested its first step with now <= time_step, which rounding broke at 0.5 us.
+- Fix: `make curves` compiles each time step's variant from inside its own folder, and the model takes its first step as any time below 1.5 steps.
