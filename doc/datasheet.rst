@@ -312,7 +312,7 @@ The real-number model agrees with the transistors within 0.69 dB on the rejectio
 
 .. image:: plots/model_psr.png
 
-From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz (the model bench's tt block decks run once by hand with ngspice at 1 MHz, extracted core, not part of any make target) gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
+From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz (the model bench's tt block decks run once more with ngspice at 1 MHz, extracted core, outside any make target) gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
 
 .. image:: plots/model_load_step.png
 
