@@ -15,15 +15,15 @@ C {devices/ipin.sym} 320 720 0 0 {name=p8 lab=en}
 C {devices/ipin.sym} 2440 880 0 0 {name=p9 lab=nbias}
 C {devices/ipin.sym} 940 560 0 0 {name=p10 lab=pbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -700 0 0 {name=MST l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -540 0 0 {name=MS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -540 0 0 {name=MS2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -300 0 1 {name=MS3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -540 0 0 {name=MS1 l=3u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -540 0 0 {name=MS2 l=3u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -300 0 1 {name=MS3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 520 -160 0 0 {name=RS3 w=0.5u l=101u model=rhigh body=vss spiceprefix=X b=0 m=1 value=299k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MS4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 920 -160 0 0 {name=RS4 w=0.5u l=101u model=rhigh body=vss spiceprefix=X b=0 m=1 value=299k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -540 0 0 {name=MOT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -300 0 0 {name=MOV l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1620 -200 0 0 {name=CS model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 -200 0 0 {name=CS model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -700 0 0 {name=MI0 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -480 0 0 {name=MSF1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -480 0 0 {name=MSF2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4880 -300 0 0 {name=MDC l=1u w=24u ng=3 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 5480 100 0 0 {name=MDN l=1u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5260 -300 0 0 {name=MO5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5480 -150 0 0 {name=MCGN l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6100 20 0 0 {name=CC model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6100 20 0 0 {name=CC model=cap_cmim w=94u l=94u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6380 40 0 0 {name=MOC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 560 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 720 0 0 {name=MBN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -293,10 +293,10 @@ T {BUFFER BIAS} 940 380 0 0 0.4 0.4 {}
 T {RELEASE DELAY} 2420 380 0 0 0.4 0.4 {}
 T {one-unit tail} 820 -725 0 0 0.25 0.25 {}
 T {vref2 side of
-the 4/2 um pair} 620 -575 0 0 0.25 0.25 {}
-T {4/2 um pair keeps ve light;
-vs falls as ve rises} 1000 -575 0 0 0.25 0.25 {}
-T {MS3, MS4: 4/2 um loads over 300 kohm
+the 24/3 um pair} 620 -575 0 0 0.25 0.25 {}
+T {24/3 um pair, 72 um2 a device
+for offset; vs falls as ve rises} 1000 -575 0 0 0.25 0.25 {}
+T {MS3, MS4: 8/4 um loads over 300 kohm
 (RS3, RS4) at the subtractor sink's
 density and drop, so vs equals vsd at
 balance and adds no systematic offset} 640 -190 0 0 0.25 0.25 {}
@@ -371,10 +371,10 @@ T {off state: cbn has only Cc
 and two off devices, and the
 operating point fails at -20 C
 unless it is held} 6480 20 0 0 0.25 0.25 {}
-T {10 pF from vout into the buffer's
+T {13 pF from vout into the buffer's
 ground-referred source node; the
 bottom plate and its parasitic
-sit on vout; drawn as two 82/41 um
+sit on vout; drawn as two 94/47 um
 halves, as MIM.g allows 5625 um2
 a device} 5740 100 0 0 0.25 0.25 {}
 T {MEP, MEN: local enable inverter

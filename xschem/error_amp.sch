@@ -15,16 +15,16 @@ C {devices/ipin.sym} 400 -300 0 0 {name=p8 lab=nbias}
 C {devices/ipin.sym} 400 -400 0 0 {name=p9 lab=pbias}
 C {devices/ipin.sym} 120 360 0 0 {name=p10 lab=en}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -400 0 0 {name=MT l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=MI1 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -250 0 0 {name=MI2 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=MI3 l=3u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=MI1 l=4u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -250 0 0 {name=MI2 l=4u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 0 0 {name=MI3 l=4u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=MN5 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 1 {name=MN3 l=10u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MN4 l=10u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 1 {name=MN3 l=16u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MN4 l=16u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -400 0 0 {name=MPC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 40 0 0 {name=MNC l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 580 150 0 0 {name=RC w=0.5u l=101u model=rhigh body=vss spiceprefix=X b=0 m=1 value=299k}
-C {sg13g2_pr/rhigh.sym} 1500 200 0 0 {name=RE w=0.5u l=34u model=rhigh body=vss spiceprefix=X b=0 m=1 value=101k}
+C {sg13g2_pr/rhigh.sym} 580 150 0 0 {name=RC w=0.5u l=140u model=rhigh body=vss spiceprefix=X b=0 m=1 value=415k}
+C {sg13g2_pr/rhigh.sym} 1500 200 0 0 {name=RE w=0.5u l=51u model=rhigh body=vss spiceprefix=X b=0 m=1 value=151k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -250 0 0 {name=MOT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -90 0 0 {name=MOX l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 120 0 0 {name=MOO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -135,9 +135,9 @@ N 160 360 160 420 {lab=en}
 N 160 300 180 300 {lab=en}
 N 160 420 180 420 {lab=en}
 T {tail, eight bias units, 5.9 uA at tt} 1280 -440 0 0 0.25 0.25 {}
-T {input pair, 60 um2 a device for offset,
+T {input pair, 240 um2 a device for offset,
 own well at the tail} 1110 -280 0 0 0.25 0.25 {}
-T {input pair with MI1, 60 um2 a device
+T {input pair with MI1, 240 um2 a device
 for offset, own well at the tail} 1710 -280 0 0 0.25 0.25 {}
 T {soft-start input beside vref,
 the lower gate takes the current} 2210 -280 0 0 0.25 0.25 {}
@@ -149,17 +149,18 @@ T {cascode: holds the diode side at bal,
 so the output balances at the same
 level, the booster's vref2; 8/2 um at
 the density of its bias device MNC} 1140 0 0 0 0.25 0.25 {}
-T {RE: 100 kohm to bal holds the gain near 5 dB and the
-output pole far above crossover; at balance it
-carries only the booster's offset} 1040 280 0 0 0.25 0.25 {}
-T {MN3, MN4: mirror load, 120 um2 a device for offset} 1100 420 0 0 0.25 0.25 {}
+T {RE: 150 kohm to bal sets the gain near 3 V/V, which
+divides the booster's offset, with the output pole
+above crossover; at balance it carries only that offset} 1040 280 0 0 0.25 0.25 {}
+T {MN3, MN4: mirror load, 320 um2 a device for offset} 1100 420 0 0 0.25 0.25 {}
 T {off state: output to ground, so
 the pair and load are off and no
 node floats; minimum switch} 2420 90 0 0 0.25 0.25 {}
 T {one bias unit} 680 -420 0 0 0.25 0.25 {}
 T {cascode bias at the
 density of MN5} 700 10 0 0 0.25 0.25 {}
-T {300 kohm} 700 140 0 0 0.25 0.25 {}
+T {415 kohm lifts bal
+to about 0.32 V} 700 140 0 0 0.25 0.25 {}
 T {MEP, MEN: local enable
 inverter, minimum devices} 320 390 0 0 0.25 0.25 {}
 T {not used in this cell} 280 -330 0 0 0.25 0.25 {}
