@@ -175,3 +175,14 @@ The model's curves at 1 kHz took over ten minutes a point, and a model built for
 
 - Cause: iverilog looks for an included file in the working folder before its -I folders, so each variant picked up the 1 ns parameters of the run folder. Separately, the model tested its first step with now <= time_step, which rounding broke at 0.5 us.
 - Fix: `make curves` compiles each time step's variant from inside its own folder, and the model takes its first step as any time below 1.5 steps.
+
+Amplifier offset over its planned share
+---------------------------------------
+
+The row amplifier_offset, the error amplifier's and booster's offset at vout at 1 mA, gave -22.5 to +18.8 mV at three sigma (ss_hot) with the core extracted, against the plan's 10.8 mV. The figures below are from plain ngspice runs of the schematic netlists with the amplifier_offset bench's own deck and seeds 1 to 30, as signoff numbers its samples. To split the offset we left mismatch on for one group of devices at a time and set the kit's `mm_ok=0` on every other device.
+
+- Cause, first: at tt the first cut gave 6.7 mV of sigma at vout. The booster's 4/2 um pair gave 4.3 mV of it, the booster's loads 2.2 mV, the error amplifier's load 2.5 mV and its input pair 2.0 mV. The error amplifier's gain of 1.47 passes the booster's terms to vfb almost whole, and its 20/3 um pair had only 1.3 times the gm of its load (28 against 22 uS at tt), so the load's offset reached vfb almost whole too.
+- Cause, second: in a first try with a 16/2 um booster pair, the wider pair lowered its gate voltage, and with bal at 0.23 V the pair kept only 0.12 V across it (its saturation voltage is 0.13 V). The gain of vs then fell to 37, and offsets behind the booster (the driver pair, the followers, the pull-up against the pull-down) reached ve. With the gain raised as below, they gave 1.3 and 1.2 mV of sigma at vout at ss_hot.
+- Fix: RC of the error amplifier's cascode bias grew from 101 to 140 um, which lifts bal to 0.32 V at tt and 0.43 V at ss_hot with 10 mA, so the booster's pair keeps 0.19 to 0.22 V across it at ss_cold and ss_hot with 1.5 V and 10 mA and at tt with 1 mA, and the terms behind the booster fell to 0.1 mV at ss_hot. The input pair is 60/4 um, the load 20/16 um, RE 51 um (gain near 3), the booster's pair 24/3 um and its loads 8/4 um at the subtractor sink's density.
+- The higher gain costs phase margin. With a 40/3 um input pair, the 16/2 um booster pair and RE of 51 um, the no-load margin at ff_hot, 2.0 V, 85 C fell from 59.7 to 44.0 degrees. CS grew from 37 to 52 um a side, to lower the booster's zero, and Cc from 82 to 94 um a side (two 94 by 47 um halves). With the final sizes the margin came back to 51.5 degrees at vfb and 50.1 at the gate, the lowest over the stability bench's 48 points.
+- With the resized netlists the offset at vout is -7.6 to +4.1 mV at three sigma at ss_hot and -6.4 to +4.6 mV at tt, and the worst rejection at 100 kHz moved from -34.5 to -39.3 dB (ss_cold, 10 mA, 85 C). The error amplifier's tail now keeps 0.30 V at ss_hot, 1.5 V, 10 mA against 0.22 V for saturation, which closes review case M5.
