@@ -36,7 +36,7 @@ module hogtide #(
   // Points 0 to 3 are the loads 0, 0.1, 1 and 10 mA. Each holds the pass current (load and divider),
   // the gate voltage, the pass device's gm, gds, Cgd and Cdb, the booster's transconductance at DC and
   // above its pole, its pole, the driver's pole, the current buffer's pole and gain, and the gate's
-  // admittance to ground and to vin.
+  // admittance to ground and to vin, the latter with ve and vref2 on their common-mode feed from vin.
   parameter real current_0 = 2.468e-5, gate_0 = 0.9822, gm_0 = 0.0006034, gds_0 = 4.02e-6,
   parameter real cgd_0 = 2.479e-13, cdb_0 = 2.366e-13,
   parameter real booster_dc_0 = 0.004642, booster_hf_0 = 8.093e-5, booster_pole_0 = 2256.0,

@@ -128,6 +128,7 @@ ac lin 1 100k 100k
 
 # BALANCE NODE
 # The error amplifier at vfb = vref, loaded by the booster, sets vref2 for the booster's runs.
+# ve and vref2 also ride on vin together, and the booster's supply admittance is taken with that common mode.
 proc amplifier_body {gate inn control} {
     global supply output vref
     return "
@@ -145,8 +146,16 @@ xpass vin gate vout sense pass_device
 $control
 .endc"
 }
-set values [spice balance [amplifier_body [lindex $gates 2] $vref "op\nlet bal = v(vref2)\necho \"bal = \$&bal\""] {bal}]
+set control "op
+let bal = v(vref2)
+echo \"bal = \$&bal\"
+alter @vvin\[acmag\] = 1
+ac lin 1 100k 100k
+[echo_complex common (v(ve)+v(vref2))/2]"
+set values [spice balance [amplifier_body [lindex $gates 2] $vref $control] {bal common_re common_im}]
 set vref2 [dict get $values bal]
+set common_magnitude [expr {hypot([dict get $values common_re], [dict get $values common_im])}]
+set common_phase [expr {atan2([dict get $values common_im], [dict get $values common_re]) * 180 / acos(-1)}]
 
 # BOOSTER
 # ve is set by bisection so that no current flows into the source that holds the gate at its load's
@@ -157,7 +166,7 @@ vvin vin 0 dc $supply ac 0
 ven en 0 dc $supply
 xbias vin 0 en nbias pbias ramp bias
 vve ve 0 dc $vref2 ac 0
-vvref2 vref2 0 dc $vref2
+vvref2 vref2 0 dc $vref2 ac 0
 xbooster vin 0 ve vref2 gate pin sense en nbias pbias booster
 vgate gate 0 dc $gate ac 0
 vpin pin vout dc 0
@@ -207,8 +216,14 @@ ac lin 1 100k 100k
 [echo_complex pin -i(vpin)]
 alter @vvout\[acmag\] = 0
 alter @vvin\[acmag\] = 1
+alter @vve\[acmag\] = $common_magnitude
+alter @vve\[acphase\] = $common_phase
+alter @vvref2\[acmag\] = $common_magnitude
+alter @vvref2\[acphase\] = $common_phase
 ac lin 1 100k 100k
 [echo_complex yvin i(vgate)]
+alter @vve\[acmag\] = 0
+alter @vvref2\[acmag\] = 0
 alter @vvin\[acmag\] = 0
 alter @vgate\[acmag\] = 1
 ac lin 1 100k 100k
