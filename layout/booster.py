@@ -87,7 +87,7 @@ ROWS = {
     "follower": ("p", "vp", 30.7),
     "replica": ("p", "vpr", 30.7),
     "amp": ("p", "stail", 37.6),
-    "switch": ("n", "vss", 42.4),
+    "switch": ("n", "vss", 47.0),
 }
 
 # Islands of shared diffusion, one PCell a finger: row, x, finger width, length, then
@@ -122,15 +122,20 @@ ISLANDS = {
               "vin MI0 vp MI0 vin MI0 vp MI0 vin MR0 vpr MR0 vin dum vin"),
     "follower": ("follower", 43.4, 2, 1, "vp dum vp MSF1 vss MSF1 vp dum vp"),
     "replica": ("replica", 53.7, 2, 1, "vpr dum vpr MR1 vss MR1 vpr dum vpr"),
-    "amp_pair": ("amp", 0.5, 2, 2, "stail dum stail MS1 vs MS1 stail MS2 vsd MS2 stail dum stail"),
-    "load_dummy_1": ("switch", 0.5, 2, 2, "vss dum vss"),
-    "load_3": ("switch", 3.8, 2, 2, "s3 MS3 vsd MS3 s3"),
-    "load_4": ("switch", 9.5, 2, 2, "s4 MS4 vs MS4 s4"),
-    "load_dummy_2": ("switch", 15.2, 2, 2, "vss dum vss"),
-    "amp_off": ("switch", 28.0, 0.5, 0.45, "stail MOT vss MOV vs"),
-    "release_off": ("switch", 30.6, 1, 0.45, "rel MRD vss"),
-    "release_sink": ("switch", 32.4, 0.5, 2, "rel MRK vss"),
-    "enable_n": ("switch", 35.7, 0.5, 0.45, "enb MEN vss"),
+    # ABBA in one diffusion would put a drain beside each dummy, so the secondary pair is AABBBBAA with
+    # four 6 um fingers each: a common centroid, with stail at both ends.
+    "amp_pair": ("amp", 0.5, 6, 3,
+                 "stail dum stail MS1 vs MS1 stail MS2 vsd MS2 stail MS2 vsd MS2 stail MS1 vs MS1 stail dum stail"),
+    # Its loads have sources of their own, so ABBA takes three islands between two dummies.
+    "load_dummy_1": ("switch", 0.5, 4, 4, "vss dum vss"),
+    "load_3a": ("switch", 5.8, 4, 4, "s3 MS3 vsd"),
+    "load_4": ("switch", 11.1, 4, 4, "s4 MS4 vs MS4 s4"),
+    "load_3b": ("switch", 20.78, 4, 4, "vsd MS3 s3"),
+    "load_dummy_2": ("switch", 26.08, 4, 4, "vss dum vss"),
+    "amp_off": ("switch", 31.4, 0.5, 0.45, "stail MOT vss MOV vs"),
+    "release_off": ("switch", 34.0, 1, 0.45, "rel MRD vss"),
+    "release_sink": ("switch", 35.8, 0.5, 2, "rel MRK vss"),
+    "enable_n": ("switch", 39.6, 0.5, 0.45, "enb MEN vss"),
 }
 
 # Source and drain straps on Metal2: heights over the island's Activ bottom.
@@ -155,14 +160,19 @@ TRACKS = {
     "units": {"stail": [0.25], "rel": [0.25], "vp": [0.25], "vbn": [0.8], "vpr": [1.35]},
     "follower": {"vss": [0.25], "vp": [0.8]},
     "replica": {"vss": [0.25], "vpr": [1.35]},
-    "amp_pair": {"vs": [0.25], "vsd": [0.25]},
-    "load_3": {"s3": [0.25]},
-    "load_4": {"vs": [0.25], "s4": [0.85]},
+    "amp_pair": {"vs": [0.25], "vsd": [0.85]},
+    "load_3a": {"s3": [0.25]},
+    "load_4": {"s4": [0.85], "vs": [1.45]},
+    "load_3b": {"s3": [0.25]},
     "amp_off": {"stail": [0.25], "vs": [0.25]},
     "release_off": {"rel": [0.25]},
     "release_sink": {"rel": [0.25]},
     "enable_n": {"enb": [0.25]},
 }
+
+# Gate buses raised by this many steps, where an outer device's bus would cross an inner one's.
+GATE_LEVELS = {"amp_pair": {"ve": 1}}
+LEVEL_STEP = 0.6
 
 TAP_GAP = {"n": 0.5, "p": 0.8}
 
@@ -190,7 +200,7 @@ def draw_island(name, row, x, w, l, spec):
     for (net, _), (fingers, tied) in groups.items():
         if not tied:
             tied = [j for j, n in enumerate(nets) if n == net and (j in fingers or j - 1 in fingers)]
-        yb = y + w + 0.185
+        yb = y + w + 0.185 + LEVEL_STEP * GATE_LEVELS.get(name, {}).get(net, 0)
         gx = [x + 0.34 + l / 2 + i * pitch for i in fingers]
         for g in gx:
             box("poly", g - l / 2, y + w, g + l / 2, yb + 0.295)
@@ -214,25 +224,26 @@ def draw_island(name, row, x, w, l, spec):
     for s, n in zip(sx, nets):
         if n == body:
             box("m1", s - 0.08, y - TAP_GAP[kind] - 0.5, s + 0.08, y)
-    return x + len(devices) * pitch + 0.3
+    height = w + LEVEL_STEP * max(GATE_LEVELS.get(name, {}).values(), default=0)
+    return x + len(devices) * pitch + 0.3, height
 
 
 # PLACEMENT
 extent = {}
 for name, (row, x, w, l, spec) in ISLANDS.items():
-    x1 = draw_island(name, row, x, w, l, spec)
-    a, b, height = extent.get(row, (x, x1, w))
-    extent[row] = (min(a, x), max(b, x1), max(height, w))
+    x1, h = draw_island(name, row, x, w, l, spec)
+    a, b, height = extent.get(row, (x, x1, h))
+    extent[row] = (min(a, x), max(b, x1), max(height, h))
 
 # taps, wells and thick oxide
 tgo = pya.Region()
-for row, (x0, x1, w) in extent.items():
+for row, (x0, x1, height) in extent.items():
     kind, body, y = ROWS[row]
     tap_y = y - TAP_GAP[kind] - 1.0
     pcell("ptap1" if kind == "n" else "ntap1", x0 - 0.3, tap_y, w="%gu" % round(x1 - x0 + 0.6, 3), l="1u")
     if kind == "p":
-        box("nwell", x0 - 0.92, tap_y - 0.62, x1 + 0.92, y + w + 0.62)
-    tgo.insert(pya.DBox(x0 - 1.0, tap_y - 0.3, x1 + 1.0, y + w + 0.9).to_itype(ly.dbu))
+        box("nwell", x0 - 0.92, tap_y - 0.62, x1 + 0.92, y + height + 0.62)
+    tgo.insert(pya.DBox(x0 - 1.0, tap_y - 0.3, x1 + 1.0, y + height + 0.9).to_itype(ly.dbu))
 # Thick-oxide rows closer than TGO.e (0.86 um) are merged.
 top.shapes(LAYER["tgo"]).insert(tgo.sized(450).sized(-450))
 
@@ -242,18 +253,19 @@ pcell("rhigh", 1.7, 21.5, rotation=3, w="0.5u", l="51u", b="0")      # XRSF
 pcell("rhigh", 33.11, 24.6, rotation=3, w="0.5u", l="5u", b="0")     # XRD1
 pcell("rhigh", 33.11, 26.6, rotation=3, w="0.5u", l="5u", b="0")     # XRD2
 for k in range(4):
-    pcell("rhigh", 3.1, 46.5 + 1.4 * k, rotation=3, w="0.5u", l="50.5u", b="0")
+    pcell("rhigh", 3.1, 53.1 + 1.4 * k, rotation=3, w="0.5u", l="50.5u", b="0")
 
 # capacitors
-# MIM.g allows 5625 um2 a device, so Cc is two 82 x 41 um halves in parallel.
-pcell("cmim", 69.0, 0.6, w="82u", l="41u")                           # XCC
-pcell("cmim", 69.0, 43.6, w="82u", l="41u")
-box("m5", 68.4, 42.2, 151.6, 43.0)
-box("tm1", 69.4, 41.2, 150.6, 44.0)
-pcell("cmim", 1.0, 51.8, w="37u", l="37u")                            # XCS
-pcell("cmim", 40.0, 34.6, w="26u", l="26u")                           # XCRL
-pcell("cmim", 40.0, 64.2, w="26u", l="26u")                           # XCB
-box("m5", 60.0, 61.2, 66.6, 63.6)
+# MIM.g allows 5625 um2 a device, so Cc is two 94 x 47 um halves in parallel.
+CC_X = 84.4
+pcell("cmim", CC_X, 0.6, w="94u", l="47u")                            # XCC
+pcell("cmim", CC_X, 49.6, w="94u", l="47u")
+box("m5", CC_X - 0.6, 48.2, CC_X + 94.6, 49.0)
+box("tm1", CC_X + 0.4, 47.2, CC_X + 93.6, 50.0)
+pcell("cmim", 1.0, 58.4, w="52u", l="52u")                            # XCS
+pcell("cmim", 55.4, 34.6, w="26u", l="26u")                           # XCRL
+pcell("cmim", 55.4, 64.2, w="26u", l="26u")                           # XCB
+box("m5", 75.4, 61.2, 82.0, 63.6)
 
 
 def post(x0, y0, x1, y1, lower):
@@ -267,19 +279,21 @@ def post(x0, y0, x1, y1, lower):
 
 # WIRING
 # vss: three tap rows, follower and replica drains, resistor ends and capacitor bottoms
-for x, y0, y1 in [(17.6, 3.0, 41.4), (38.2, 3.0, 22.6), (46.6, 22.6, 36.0)]:
+for x, y0, y1 in [(17.6, 3.0, 46.0), (38.2, 3.0, 22.6), (46.6, 22.6, 36.0)]:
     vline("m3", x, y0, y1)
     via(x, y0, "m1", "m3")
 via(17.6, 22.6, "m1", "m3")
-via(17.6, 41.4, "m1", "m3")
+via(17.6, 46.0, "m1", "m3")
 hline("m2", 30.95, 46.31, 56.61)
 via(46.6, 30.95, "m2", "m3")
-via(46.6, 36.0, "m3", "m5")
+via(46.6, 36.0, "m3", "m4")
+hline("m4", 36.0, 46.6, 56.0)
+via(56.0, 36.0, "m4", "m5")
 box("m1", 1.29, 21.02, 1.55, 22.5)
-box("m5", 0.4, 41.0, 3.3, 51.2)
-via(1.2, 41.4, "m1", "m5")
-via(2.82, 49.05, "m1", "m5")
-via(2.82, 50.45, "m1", "m5")
+box("m5", 0.4, 45.6, 3.3, 58.4)
+via(1.2, 46.0, "m1", "m5")
+via(2.82, 55.65, "m1", "m5")
+via(2.82, 57.05, "m1", "m5")
 label("m3", "vss", 17.6, 10.0)
 
 # vin: the two ntap rows
@@ -295,7 +309,7 @@ for h in TRACKS["buffer"]["cbn"]:
     hline("m2", 4.0 + h, 58.61, 61.25)
     cuts("v2", 59.4, 3.85 + h, 61.4, 4.15 + h, margin=0.055)
 post(59.4, 4.1, 61.4, 7.7, "m3")
-box("tm1", 59.4, 4.1, 70.0, 7.7)
+box("tm1", 59.4, 4.1, CC_X + 1.0, 7.7)
 label("m3", "cbn", 60.4, 5.9)
 
 # gate: buffer drains, pull-up drains and clamps
@@ -353,13 +367,17 @@ for x, y in [(16.5, 8.33), (18.6, 12.33), (42.8, 12.33)]:
 hline("m4", 12.9, 11.11, 42.8)
 for x in [11.11, 16.5, 18.6, 39.0, 42.8]:
     via(x, 12.9, "m3", "m4")
-vline("m3", 39.0, 12.9, 62.61)
-via(39.0, 62.61, "m3", "m4")
-hline("m4", 62.61, 39.0, 40.5)
-via(40.5, 62.61, "m4", "m5")
-box("m5", 40.0, 62.3, 41.0, 62.92)
-cuts("tv1", 40.0, 62.3, 41.0, 62.92, size=0.42, space=0.42, margin=0.1)
-box("tm1", 39.86, 61.98, 41.5, 66.6)
+vline("m3", 39.0, 12.9, 52.5)
+via(39.0, 52.5, "m3", "m4")
+hline("m4", 52.5, 39.0, 54.4)
+via(54.4, 52.5, "m3", "m4")
+vline("m3", 54.4, 52.5, 62.61)
+via(54.4, 62.61, "m3", "m4")
+hline("m4", 62.61, 54.4, 55.9)
+via(55.9, 62.61, "m4", "m5")
+box("m5", 55.4, 62.3, 56.4, 62.92)
+cuts("tv1", 55.4, 62.3, 56.4, 62.92, size=0.42, space=0.42, margin=0.1)
+box("tm1", 55.26, 61.98, 56.9, 66.6)
 label("m4", "vbn", 30.0, 12.9)
 
 # vp: subtractor source, follower, shifter drain, driver gate
@@ -399,89 +417,88 @@ via(52.98, 21.25, "m1", "m2")
 vline("m3", 5.41, 30.95, 36.3)
 via(5.41, 30.95, "m2", "m3")
 via(5.41, 36.3, "m1", "m3")
-hline("m4", 34.6, 5.41, 28.15)
-via(5.41, 34.6, "m3", "m4")
-via(28.15, 34.6, "m3", "m4")
-vline("m3", 28.15, 34.6, 42.65)
-via(28.15, 42.65, "m2", "m3")
+vline("m3", 31.55, 36.3, 47.25)
+via(31.55, 36.3, "m1", "m3")
+via(31.55, 47.25, "m2", "m3")
 
 # vs, vsd: secondary amplifier outputs and loads, the pole capacitor, the shifter gate
-for x, y0 in [(5.41, 37.85), (12.03, 42.65), (29.81, 42.65)]:
-    vline("m3", x, y0, 45.3)
+for x, y0 in [(15.63, 37.85), (33.21, 47.25)]:
+    vline("m3", x, y0, 51.9)
     via(x, y0, "m2", "m3")
-    via(x, 45.3, "m3", "m4")
-vline("m3", 51.2, 27.93, 45.3)
+    via(x, 51.9, "m3", "m4")
+via(15.63, 48.45, "m2", "m3")
+vline("m3", 51.2, 27.93, 51.9)
 via(51.2, 27.93, "m1", "m3")
-via(51.2, 45.3, "m3", "m4")
-hline("m4", 45.3, 5.41, 51.2)
-via(20.0, 45.3, "m4", "m5")
-box("m5", 19.5, 44.8, 20.5, 45.8)
-cuts("tv1", 19.5, 44.8, 20.5, 45.8, size=0.42, space=0.42, margin=0.29)
-box("tm1", 19.18, 44.6, 20.82, 52.6)
-label("m4", "vs", 35.0, 45.3)
-box("m1", 7.6, 44.585, 10.8, 44.875)
-vline("m3", 10.17, 37.85, 44.73)
-via(10.17, 37.85, "m2", "m3")
-via(10.17, 44.73, "m1", "m3")
+via(51.2, 51.9, "m3", "m4")
+hline("m4", 51.9, 15.63, 51.2)
+via(20.0, 51.9, "m4", "m5")
+box("m5", 19.5, 51.4, 20.5, 52.4)
+cuts("tv1", 19.5, 51.4, 20.5, 52.4, size=0.42, space=0.42, margin=0.29)
+box("tm1", 19.18, 51.2, 20.82, 59.2)
+label("m4", "vs", 35.0, 51.9)
+box("m1", 7.995, 51.185, 23.265, 51.475)
+vline("m3", 20.93, 38.45, 51.33)
+via(20.93, 38.45, "m2", "m3")
+via(20.93, 51.33, "m1", "m3")
 
 # s3, s4: load degeneration, the two resistor pairs joined at their far ends
-hline("m2", 42.65, 2.82, 3.95)
-vline("m3", 2.82, 42.65, 46.25)
-via(2.82, 42.65, "m2", "m3")
-via(2.82, 46.25, "m1", "m3")
-hline("m2", 43.25, 3.5, 9.65)
-vline("m3", 3.5, 43.25, 47.65)
-via(3.5, 43.25, "m2", "m3")
-via(3.5, 47.65, "m2", "m3")
-hline("m2", 47.65, 2.82, 3.5)
-via(2.82, 47.65, "m1", "m2")
-box("m1", 53.75, 47.42, 54.01, 49.28)
-vline("m2", 53.88, 46.25, 50.45)
-via(53.88, 46.25, "m1", "m2")
-via(53.88, 50.45, "m1", "m2")
+hline("m2", 47.25, 2.82, 25.31)
+vline("m3", 2.82, 47.25, 52.85)
+via(2.82, 47.25, "m2", "m3")
+via(2.82, 52.85, "m1", "m3")
+hline("m2", 47.85, 3.5, 11.25)
+vline("m3", 3.5, 47.85, 54.25)
+via(3.5, 47.85, "m2", "m3")
+via(3.5, 54.25, "m2", "m3")
+hline("m2", 54.25, 2.82, 3.5)
+via(2.82, 54.25, "m1", "m2")
+box("m1", 53.75, 54.02, 54.01, 55.88)
+vline("m2", 53.88, 52.85, 57.05)
+via(53.88, 52.85, "m1", "m2")
+via(53.88, 57.05, "m1", "m2")
 
 # ve, vref2: inputs to the pair, follower and replica
-vline("m3", 6.6, 34.0, 39.93)
-via(6.6, 39.93, "m1", "m3")
+vline("m3", 6.6, 34.0, 44.53)
+via(6.6, 44.53, "m1", "m3")
 hline("m4", 34.0, 6.6, 45.8)
 via(6.6, 34.0, "m3", "m4")
 via(45.8, 34.0, "m3", "m4")
 vline("m3", 45.8, 33.03, 34.0)
 via(45.8, 33.03, "m1", "m3")
 label("m3", "ve", 6.6, 37.0)
-vline("m3", 9.0, 33.4, 39.93)
-via(9.0, 39.93, "m1", "m3")
-hline("m4", 33.4, 9.0, 57.2)
-via(9.0, 33.4, "m3", "m4")
+vline("m3", 13.0, 33.4, 43.93)
+via(13.0, 43.93, "m1", "m3")
+hline("m4", 33.4, 13.0, 57.2)
+via(13.0, 33.4, "m3", "m4")
 via(57.2, 33.4, "m3", "m4")
 vline("m3", 57.2, 33.03, 33.4)
 via(57.2, 33.03, "m1", "m3")
-label("m3", "vref2", 9.0, 37.0)
+label("m3", "vref2", 13.0, 37.0)
 
 # nbias: tail and release sink
-vline("m3", 14.2, 25.93, 44.6)
+vline("m3", 14.2, 25.93, 51.2)
 via(14.2, 25.93, "m1", "m3")
-hline("m4", 44.6, 14.2, 33.75)
-via(14.2, 44.6, "m3", "m4")
-via(33.75, 44.6, "m3", "m4")
-vline("m3", 33.75, 43.23, 44.6)
-via(33.75, 43.23, "m1", "m3")
+hline("m4", 51.2, 14.2, 37.14)
+via(14.2, 51.2, "m3", "m4")
+via(37.14, 51.2, "m3", "m4")
+vline("m3", 37.14, 47.83, 51.2)
+via(37.14, 47.83, "m1", "m3")
 label("m3", "nbias", 14.2, 36.0)
 
 # en: enable inverter, clamp and mirror off switches
 for x, y in [(1.07, 16.53), (27.87, 17.53), (60.78, 16.53)]:
     vline("m3", x, y, 20.0)
     via(x, y, "m1", "m3")
-vline("m3", 36.27, 20.0, 43.23)
-via(36.27, 43.23, "m1", "m3")
+vline("m3", 40.165, 20.0, 47.83)
+via(40.165, 47.83, "m1", "m3")
 hline("m4", 20.0, 1.07, 60.78)
-for x in [1.07, 27.87, 36.27, 60.78]:
+for x in [1.07, 27.87, 40.165, 60.78]:
     via(x, 20.0, "m3", "m4")
-label("m3", "en", 36.27, 36.0)
+label("m3", "en", 40.165, 36.0)
 
 # enb: inverter output to every off switch
 hline("m2", 15.45, 1.48, 2.0)
-vline("m3", 2.0, 13.5, 44.0)
+vline("m3", 2.0, 13.5, 50.6)
 via(2.0, 15.45, "m2", "m3")
 hline("m4", 13.5, 2.0, 40.67)
 for x, y in [(10.28, 4.83), (40.67, 4.83)]:
@@ -492,13 +509,13 @@ for x in [2.0, 10.28, 40.67]:
 via(-0.635, 24.43, "m1", "m2")
 hline("m2", 24.43, -0.635, 2.0)
 via(2.0, 24.43, "m2", "m3")
-hline("m2", 42.65, 35.3, 35.85)
-hline("m4", 44.0, 2.0, 35.3)
-via(2.0, 44.0, "m3", "m4")
-for x, y, lower in [(28.98, 43.23, "m1"), (31.17, 43.73, "m1"), (35.3, 42.65, "m2")]:
-    vline("m3", x, y, 44.0)
+hline("m2", 47.25, 38.3, 39.75)
+hline("m4", 50.6, 2.0, 38.3)
+via(2.0, 50.6, "m3", "m4")
+for x, y, lower in [(32.38, 47.83, "m1"), (34.565, 48.33, "m1"), (38.3, 47.25, "m2")]:
+    vline("m3", x, y, 50.6)
     via(x, y, lower, "m3")
-    via(x, 44.0, "m3", "m4")
+    via(x, 50.6, "m3", "m4")
 
 # rel: release delay node, its capacitor and the second clamp
 vline("m3", 19.5, 21.6, 38.9)
@@ -508,16 +525,16 @@ via(19.5, 21.6, "m3", "m4")
 via(28.7, 21.6, "m3", "m4")
 vline("m3", 28.7, 17.53, 21.6)
 via(28.7, 17.53, "m1", "m3")
-hline("m4", 38.9, 19.5, 38.0)
+hline("m4", 38.9, 19.5, 53.0)
 via(19.5, 38.9, "m3", "m4")
-hline("m2", 42.65, 30.75, 32.7)
-vline("m3", 32.7, 38.9, 42.65)
-via(32.7, 42.65, "m2", "m3")
-via(32.7, 38.9, "m3", "m4")
-via(38.0, 38.9, "m4", "m5")
-box("m5", 37.5, 38.4, 38.5, 39.4)
-cuts("tv1", 37.5, 38.4, 38.5, 39.4, size=0.42, space=0.42, margin=0.29)
-box("tm1", 37.18, 38.08, 41.0, 39.72)
+hline("m2", 47.25, 34.15, 36.1)
+vline("m3", 36.1, 38.9, 47.25)
+via(36.1, 47.25, "m2", "m3")
+via(36.1, 38.9, "m3", "m4")
+via(53.0, 38.9, "m4", "m5")
+box("m5", 52.5, 38.4, 53.5, 39.4)
+cuts("tv1", 52.5, 38.4, 53.5, 39.4, size=0.42, space=0.42, margin=0.29)
+box("tm1", 52.18, 38.08, 56.4, 39.72)
 
 # sense: port and its off switch
 hline("m2", 23.85, -0.22, 2.03)
@@ -526,7 +543,7 @@ label("m1", "sense", 6.0, 24.93)
 
 # pbias and vout
 label("m1", "pbias", 20.0, 33.03)
-label("m5", "vout", 68.7, 20.0)
+label("m5", "vout", CC_X - 0.3, 20.0)
 
 os.makedirs(os.path.join(ROOT, "build", "layout"), exist_ok=True)
 ly.write(os.path.join(ROOT, "build", "layout", "booster.gds"))
