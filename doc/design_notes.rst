@@ -186,3 +186,11 @@ The row amplifier_offset, the error amplifier's and booster's offset at vout at 
 - Fix: RC of the error amplifier's cascode bias grew from 101 to 140 um, which lifts bal to 0.32 V at tt and 0.43 V at ss_hot with 10 mA, so the booster's pair keeps 0.19 to 0.22 V across it at ss_cold and ss_hot with 1.5 V and 10 mA and at tt with 1 mA, and the terms behind the booster fell to 0.1 mV at ss_hot. The input pair is 60/4 um, the load 20/16 um, RE 51 um (gain near 3), the booster's pair 24/3 um and its loads 8/4 um at the subtractor sink's density.
 - The higher gain costs phase margin. With a 40/3 um input pair, the 16/2 um booster pair and RE of 51 um, the no-load margin at ff_hot, 2.0 V, 85 C fell from 59.7 to 44.0 degrees. CS grew from 37 to 52 um a side, to lower the booster's zero, and Cc from 82 to 94 um a side (two 94 by 47 um halves). With the final sizes the margin came back to 51.5 degrees at vfb and 50.1 at the gate, the lowest over the stability bench's 48 points.
 - With the resized netlists the offset at vout is -7.6 to +4.1 mV at three sigma at ss_hot and -6.4 to +4.6 mV at tt, and the worst rejection at 100 kHz moved from -34.5 to -39.3 dB (ss_cold, 10 mA, 85 C). The error amplifier's tail now keeps 0.30 V at ss_hot, 1.5 V, 10 mA against 0.22 V for saturation, which closes review case M5.
+
+Model against the transistors after the resize
+----------------------------------------------
+
+With the resized error amplifier and booster on the schematic, the model missed the transistors' rejection at 100 kHz by 3.3 dB at ss_hot with no load (-42.8 dB from the model against -46.1 dB), above the row's 3 dB. tt, ss_cold and ff_hot stayed within 1.1 dB.
+
+- Cause: ve and vref2 move together with vin, by 0.40 V/V at 100 kHz at ss_hot, while their difference moves by only 0.7 mV/V. The booster's gate admittance to vin was taken with ve and vref2 held by ideal sources, which drops the booster's answer to that common mode. With the error amplifier's tail now saturated, the difference feed no longer hides this path.
+- Fix: the model bench measures the common mode of ve and vref2 against vin in its balance run, and drives both with it when it takes the booster's admittance to vin. The model and its ports are unchanged. On the schematic the disagreement is 0.56 dB at ss_hot, 0.67 dB at tt, 1.07 dB at ss_cold and 0.41 dB at ff_hot (`signoff sim signoff/hogtide.toml model` at each corner, with the layout keys taken out in a scratch copy).

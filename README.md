@@ -2,7 +2,7 @@
 
 hogtide is a capacitor-less low-dropout regulator that makes 1.2 V for the analog domain of a wearable biosensor chip on IHP SG13G2. It runs from an input of 1.5 to 2.0 V, for loads of 0 to 10 mA, with 200 pF of cap_cmim on chip, from -20 to 85 C. Every device is sg13_hv. Its main figure is supply rejection held over the whole load range.
 
-The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier and a source-follower subtractor pin the error amplifier's output ve at the amplifier's own balance node (vref2), and their parallel paths give a left-half-plane zero below crossover. A push-pull gate driver, whose bias grows with the sensed load current, drives the pass gate. Current-buffer compensation (10 pF from vout into the source of an NMOS common-gate stage) makes the gate pole dominant. The output capacitor returns to ground through about 100 ohm, so the buffer's local loop through the pass device keeps one integrator where it crosses unity.
+The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier and a source-follower subtractor pin the error amplifier's output ve at the amplifier's own balance node (vref2), and their parallel paths give a left-half-plane zero below crossover. A push-pull gate driver, whose bias grows with the sensed load current, drives the pass gate. Current-buffer compensation (13 pF from vout into the source of an NMOS common-gate stage) makes the gate pole dominant. The output capacitor returns to ground through about 100 ohm, so the buffer's local loop through the pass device keeps one integrator where it crosses unity.
 
 ```
                  vref (0.4 V)   ramp
@@ -21,7 +21,7 @@ The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier a
 | cell | function | ports |
 | --- | --- | --- |
 | pass_device | 1400/0.45 um pass PMOS and its 0.3 um sense copy | vin gate vout sense |
-| error_amp | PMOS-input single stage with a soft-start input beside vref, load balanced at bal, gain set by 100 kohm from out to bal, off switches | vin vss inp ramp inn out bal nbias pbias en |
+| error_amp | PMOS-input single stage with a soft-start input beside vref, load balanced at bal, gain set by 150 kohm from out to bal, off switches | vin vss inp ramp inn out bal nbias pbias en |
 | booster | secondary amplifier, subtractor, push-pull gate driver, NMOS current buffer biased from a replica of its pull-down stack, enable clamps and off switches | vin vss ve vref2 gate vout sense en nbias pbias |
 | bias | beta multiplier with level start-up, soft-start ramp | vin vss en nbias pbias ramp |
 | divider | six rhigh units, ratio 3 | vout vss vfb |
@@ -31,12 +31,12 @@ Each leaf is an xschem schematic in `xschem/` with its symbol beside it. The .sc
 
 ## Layout
 
-The error amplifier and the booster are drawn by `layout/error_amp.py` and `layout/booster.py`, which place the kit's PCells and draw every wire and via explicitly, with no router (`make layout` writes build/layout/). The error amplifier's input pair and load are in common centroid with dummies, and the secondary amplifier's pair, the subtractor's follower and replica, the driver pair and the mirrors are interdigitated. The current buffer's Cc is drawn in two halves with its bottom plate on vout and no lower metal under it.
+The error amplifier and the booster are drawn by `layout/error_amp.py` and `layout/booster.py`, which place the kit's PCells and draw every wire and via explicitly, with no router (`make layout` writes build/layout/). The error amplifier's input pair and load, and the secondary amplifier's pair (AABBBBAA) and loads (ABBA), are in common centroid with dummies. The subtractor's follower and replica, the driver pair and the mirrors are interdigitated. The current buffer's Cc is drawn in two halves with its bottom plate on vout and no lower metal under it.
 
 | cell | size | area |
 | --- | --- | --- |
-| error_amp | 65.5 by 31.5 um | 2,065 um2 |
-| booster | 153.8 by 90.8 um | 13,965 um2 |
+| error_amp | 101.5 by 46.2 um | 4,689 um2 |
+| booster | 181.2 by 111.0 um | 20,113 um2 |
 
 The sizes are those that `make layout` prints for each GDS, and the areas those that `signoff run signoff/hogtide_core.toml` prints on its figures line.
 
@@ -46,8 +46,8 @@ The picture is made by `make layout_png` from the GDS. `signoff run signoff/hogt
 
 | rule | error_amp | booster | limit |
 | --- | --- | --- | --- |
-| LU.b, largest distance from N+ outside an NWell to a substrate tie | 10.5 um | 8.5 um | 20 um or less |
-| Metal1 wider than 0.3 um, smallest space over a run above 1 um | 0.65 um | 0.86 um | 0.22 um or more |
+| LU.b, largest distance from N+ outside an NWell to a substrate tie | 11.2 um | 8.5 um | 20 um or less |
+| Metal1 wider than 0.3 um, smallest space over a run above 1 um | 0.75 um | 0.86 um | 0.22 um or more |
 | Metal2 to Metal5 wider than 0.39 um, smallest space over a run above 1 um | none within 2.4 um | none within 2.4 um | 0.24 um or more |
 | Metal1 to Metal5 wider than 10 um, smallest space over a run above 10 um | no such metal | 1.8 um | 0.6 um or more |
 | TopMetal2 wider than 5 um, smallest space over a run above 50 um | no such metal | no such metal | 5 um or more |
