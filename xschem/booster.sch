@@ -304,9 +304,9 @@ T {off state: tail to ground,
 minimum switch} 1500 -575 0 0 0.25 0.25 {}
 T {off state: vs to ground,
 minimum switch} 1260 -330 0 0 0.25 0.25 {}
-T {1 pF puts the booster's pole at
-1.4 to 10 kHz and its zero at 80
-to 190 kHz, below crossover} 1700 -235 0 0 0.25 0.25 {}
+T {4 pF puts the booster's pole at
+0.25 to 1.2 kHz and its zero at 60
+to 175 kHz, below crossover} 1700 -235 0 0 0.25 0.25 {}
 T {two units shared by the follower
 of ve and the sink of vs} 2120 -725 0 0 0.25 0.25 {}
 T {8/2 um sink balances
