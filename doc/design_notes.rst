@@ -119,7 +119,7 @@ Operating point of the extracted core with en low
 With the error amplifier and booster extracted, the operating point with en low failed in some runs, although the schematic converged everywhere.
 
 - Cause: the benches set `optran 1 1 1 0 10u 0`, whose first field skips ngspice's plain Newton iteration and starts from gmin stepping. On the extracted netlist gmin stepping alone did not converge at those points. We did not trace which node held it back.
-- Fix: `optran 0 1 1 0 10u 0` in every bench, placed before the first analysis. ngspice tries the plain iteration first, then gmin and source stepping, and the transient fallback stays off. No run of the README's signoff run notes the fallback.
+- Fix: `optran 0 1 1 0 10u 0` in every closed-loop bench, placed before the first analysis. ngspice tries the plain iteration first, then gmin and source stepping, and the transient fallback stays off. The two budget benches added later, amplifier_offset and divider_ratio, do not set it, and the entry Open-loop operating point of the offset bench says why amplifier_offset still needs the fallback.
 
 Output error at slow and hot
 ----------------------------
@@ -194,3 +194,12 @@ With the resized error amplifier and booster on the schematic, the model missed 
 
 - Cause: ve and vref2 move together with vin, by 0.40 V/V at 100 kHz at ss_hot, while their difference moves by only 0.7 mV/V. The booster's gate admittance to vin was taken with ve and vref2 held by ideal sources, which drops the booster's answer to that common mode. With the error amplifier's tail now saturated, the difference feed no longer hides this path.
 - Fix: the model bench measures the common mode of ve and vref2 against vin in its balance run, and drives both with it when it takes the booster's admittance to vin. The model and its ports are unchanged. On the schematic the disagreement is 0.56 dB at ss_hot, 0.67 dB at tt, 1.07 dB at ss_cold and 0.41 dB at ff_hot (`signoff sim signoff/hogtide.toml model` at each corner, with the layout keys taken out in a scratch copy).
+
+Open-loop operating point of the offset bench
+---------------------------------------------
+
+signoff notes that operating points of the amplifier_offset bench converged only by ngspice's transient fallback. In the run of the README's Results table this happened in 40 of its 120 runs (9 at tt, all 30 at ss_cold, 1 at ff_hot, none at ss_hot), and it was noted in the runs before the resize too.
+
+- Cause: the bench holds vout and drives vfb, so the loop is open with its whole DC gain. At vfb = vref and at the ends of the coarse sweep the booster and the gate sit at their rails, and at ss_cold plain Newton, gmin and source stepping all fail there. With `optran 0 1 1 0 10u 0` added to a copy of the deck for ss_cold, sample 1, the first operating point fails outright.
+- Why we keep it: the figures taken from that operating point are vref, the bias node degen and the divider's current, which do not depend on the loop's railed state. The crossing itself lies inside the fine sweep, where each point starts from the one before it in the loop's linear range, and the pass current falls monotonically through the target. The whole regulator's output_error, a closed-loop bench with the fallback off, gives a band that agrees with the sum of the offset and divider terms within the spread of 30 samples at every corner (doc/datasheet.rst, Error budget).
+- Not done: a bench that finds the offset in closed loop, which would avoid the railed state. The note stays in signoff's output.

@@ -75,32 +75,32 @@ The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`)
 
 ## Results
 
-All figures below come from one `signoff run signoff/hogtide.toml` at the commit that last changed this table. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error is mean minus and plus three sigma of 30 mismatch samples.
+All figures below come from one `signoff run signoff/hogtide.toml` at the commit that merges the redrawn core (34bb786). The commits after it up to this table change no netlist, bench or model equation. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error is mean minus and plus three sigma of 30 mismatch samples.
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | regulation_tt | 1.164 to 1.236 V | extracted core | 1.199 V | not run | not run | not run | met |
-| regulation | 1.164 to 1.236 V | extracted core | 1.198 to 1.199 V | 1.198 to 1.199 V | 1.197 to 1.199 V | 1.198 to 1.199 V | met |
-| psr_100k | -26 dB or better, extracted core | extracted core | -47.6 to -39.3 dB | -46.5 to -34.8 dB | -45.4 to -36.4 dB | -48.8 to -44.1 dB | met |
-| phase_margin | 45 deg or more | extracted core | 61.8 to 78.1 deg | 64.2 to 79.4 deg | 59.4 to 75.9 deg | 59.2 to 76.3 deg | met |
-| phase_margin_gate (project row) | 45 deg or more | extracted core | 66.5 to 97.1 deg | 66.6 to 97.5 deg | 67.1 to 98.4 deg | 67.0 to 96.7 deg | met |
-| undershoot | 200 mV or less | extracted core | 33.2 mV | 35.3 mV | 32.8 mV | 31.8 mV | met |
-| load_regulation | 10 mV or less | extracted core | 0.03 to 0.09 mV | 0.04 to 0.09 mV | 0.04 to 0.10 mV | 0.03 to 0.10 mV | met |
-| output_error | -3 to +3 % | extracted core | -1.54 to +1.43 % | -1.44 to +1.38 % | -1.89 to +1.60 % | -1.77 to +1.52 % | met |
-| quiescent | 120 uA or less | extracted core | 55.5 uA | not run | not run | not run | met |
-| startup_time | 20 us or less | extracted core | 7.9 us | 13.4 us | 7.4 us | 5.0 us | met |
-| startup_overshoot | 5 % or less | extracted core | 0.04 % | 0.02 % | 0.00 % | 0.02 % | met |
-| model_psr | 3 dB or less | model against extracted core | 0.43 dB | 0.69 dB | 0.44 dB | 0.28 dB | met |
+| regulation | 1.164 to 1.236 V | extracted core | 1.199 V | 1.199 V | 1.198 to 1.199 V | 1.199 V | met |
+| psr_100k | -26 dB or better, extracted core | extracted core | -51.3 to -44.2 dB | -51.3 to -39.7 dB | -50.2 to -43.2 dB | -52.1 to -48.0 dB | met |
+| phase_margin | 45 deg or more | extracted core | 54.9 to 74.2 deg | 59.2 to 77.2 deg | 52.0 to 71.5 deg | 50.3 to 70.2 deg | met |
+| phase_margin_gate (project row) | 45 deg or more | extracted core | 50.3 to 93.0 deg | 51.5 to 93.6 deg | 50.4 to 93.9 deg | 49.4 to 92.2 deg | met |
+| undershoot | 200 mV or less | extracted core | 25.3 mV | 26.1 mV | 24.5 mV | 24.6 mV | met |
+| load_regulation | 10 mV or less | extracted core | 0.003 to 0.008 mV | 0.000 to 0.007 mV | 0.004 to 0.018 mV | 0.002 to 0.009 mV | met |
+| output_error | -3 to +3 % | extracted core | -0.50 to +0.46 % | -0.51 to +0.45 % | -0.61 to +0.42 % | -0.57 to +0.44 % | met |
+| quiescent | 120 uA or less | extracted core | 56.0 uA | not run | not run | not run | met |
+| startup_time | 20 us or less | extracted core | 7.8 us | 13.8 us | 6.3 us | 4.5 us | met |
+| startup_overshoot | 5 % or less | extracted core | 0.00 % | 0.00 % | 0.00 % | 0.00 % | met |
+| model_psr | 3 dB or less | model against extracted core | 0.78 dB | 1.45 dB | 0.43 dB | 0.36 dB | met |
 | divider_ratio (project row) | -6 to +6 mV at vout | schematic (divider) | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | met |
-| amplifier_offset (project row) | -10.8 to +10.8 mV at vout | extracted core | -18.2 to +16.7 mV | -17.1 to +16.1 mV | -22.5 to +18.8 mV | -21.1 to +17.9 mV | missed, on the pending list |
-| psr_100k_stretch | -32 dB or better | extracted core | -39.3 dB | -34.8 dB | -36.4 dB | -44.1 dB | met |
-| undershoot_stretch | 120 mV or less | extracted core | 33.2 mV | 35.3 mV | 32.8 mV | 31.8 mV | met |
+| amplifier_offset (project row) | -10.8 to +10.8 mV at vout | extracted core | -5.4 to +4.5 mV | -5.1 to +4.5 mV | -6.7 to +4.0 mV | -6.2 to +4.3 mV | met |
+| psr_100k_stretch | -32 dB or better | extracted core | -44.2 dB | -39.7 dB | -43.2 dB | -48.0 dB | met |
+| undershoot_stretch | 120 mV or less | extracted core | 25.3 mV | 26.1 mV | 24.5 mV | 24.6 mV | met |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k and both margins run at -20 and 85 C at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-That run, made while amplifier_offset was a stretch row, ended SIGNOFF PASS. The row now gates again (review case M6), so the run ends SIGNOFF OPEN with that row alone on the pending list. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -34.8 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, where no row missed in any of its 30 runs.
+In that run every row was met. Its only failing item was the pending row for amplifier_offset, which signoff asks to remove once the row is met, and the row is now off the list, which holds nothing. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. signoff notes that some operating points of the amplifier_offset bench converged only by ngspice's transient fallback (doc/design_notes.rst, Open-loop operating point of the offset bench). `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -39.7 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst.
 
-The amplifier_offset row holds the error budget's planned share for the error amplifier and booster, which the built amplifier misses (doc/datasheet.rst, Error budget). The whole error still meets the specification's 3 % in output_error.
+The amplifier_offset row holds the error budget's planned share for the error amplifier and booster, which the resized amplifier meets (doc/datasheet.rst, Error budget).
 
 ## Use
 
