@@ -58,7 +58,7 @@ The corners of the specification are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, re
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one `signoff run signoff/hogtide.toml` at the commit that adds this table, on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
+All figures in this table come from one `signoff run signoff/hogtide.toml` at the commit that merges the redrawn core (34bb786), on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -72,93 +72,93 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at th
      - Limit
    * - Output voltage
      - 0 and 10 mA, 1.5 and 2.0 V
-     - 1.197 V
-     - 1.198 to 1.199 V
+     - 1.198 V
+     - 1.199 V
      - 1.199 V
      - 1.164 to 1.236 V
    * - Supply rejection at 100 kHz, no load
      - 1.5 V, -20 and 85 C
-     - -48.3 dB
-     - -46.9 to -45.8 dB
-     - -36.4 dB
+     - -51.2 dB
+     - -50.6 to -48.9 dB
+     - -43.2 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 0.1 mA
      - 1.5 V, -20 and 85 C
-     - -48.4 dB
-     - -47.0 to -45.9 dB
-     - -36.5 dB
+     - -51.2 dB
+     - -50.7 to -48.9 dB
+     - -43.5 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 1 mA
      - 1.5 V, -20 and 85 C
-     - -48.8 dB
-     - -47.6 to -46.3 dB
-     - -36.7 dB
+     - -51.6 dB
+     - -51.3 to -49.3 dB
+     - -44.0 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 10 mA
      - 1.5 V, -20 and 85 C
-     - -46.6 dB
-     - -41.6 to -39.3 dB
-     - -34.8 dB
+     - -52.1 dB
+     - -47.2 to -44.2 dB
+     - -39.7 dB
      - -26 dB
    * - Phase margin at vfb, no load
      - 1.5 and 2.0 V, -20 and 85 C
-     - 59.2 deg
-     - 61.8 to 65.4 deg
-     - 67.7 deg
+     - 50.3 deg
+     - 54.9 to 60.1 deg
+     - 64.5 deg
      - 45 deg min
    * - Phase margin at vfb, 1 mA
      - 1.5 and 2.0 V, -20 and 85 C
-     - 71.8 deg
-     - 75.3 to 76.8 deg
-     - 78.2 deg
+     - 68.8 deg
+     - 72.9 to 74.2 deg
+     - 77.2 deg
      - 45 deg min
    * - Phase margin at vfb, 10 mA
      - 1.5 and 2.0 V, -20 and 85 C
-     - 71.0 deg
-     - 75.1 to 78.1 deg
-     - 79.4 deg
+     - 68.3 deg
+     - 71.5 to 73.0 deg
+     - 75.4 deg
      - 45 deg min
    * - Phase margin at the pass gate
      - 0, 1 and 10 mA, 1.5 and 2.0 V, -20 and 85 C
-     - 66.5 deg
-     - 66.5 to 97.1 deg
-     - 98.4 deg
+     - 49.4 deg
+     - 50.3 to 93.0 deg
+     - 93.9 deg
      - 45 deg min
    * - Undershoot, 0.1 to 10 mA in 1 us
      - 1.5 V
-     - 31.8 mV
-     - 33.2 mV
-     - 35.3 mV
+     - 24.5 mV
+     - 25.3 mV
+     - 26.1 mV
      - 200 mV
    * - Load regulation, 0.1 to 10 mA
      - 1.5 V, -20 and 85 C
-     - 0.03 mV
-     - 0.03 to 0.09 mV
-     - 0.10 mV
+     - 0.000 mV
+     - 0.003 to 0.008 mV
+     - 0.018 mV
      - 10 mV
    * - Output error before trim
      - 1 mA, corner's input and temperature
-     - -1.89 %
-     - -1.54 to +1.43 %
-     - +1.60 %
+     - -0.61 %
+     - -0.50 to +0.46 %
+     - +0.46 %
      - -3 to +3 %
    * - Quiescent current
      - no load, enabled, tt only
      -
-     - 55.5 uA
+     - 56.0 uA
      -
      - 120 uA
    * - Start-up time, en to 95 % of vout
      - 0 and 10 mA
-     - 5.0 us
-     - 7.9 us
-     - 13.4 us
+     - 4.5 us
+     - 7.6 to 7.8 us
+     - 13.8 us
      - 20 us
    * - Start-up overshoot
      - 0 and 10 mA
-     - 0.00 %
-     - 0.03 to 0.04 %
-     - 0.04 %
+     - 0.000 %
+     - 0.000 %
+     - 0.002 %
      - 5 %
    * - Input current with en low
      - no load, op with en low
@@ -168,21 +168,21 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at th
      - none
    * - Model against transistors, rejection at 100 kHz
      - 0, 0.1, 1 and 10 mA, 1.5 V, corner's temperature
-     - 0.28 dB
-     - 0.43 dB
-     - 0.69 dB
+     - 0.36 dB
+     - 0.78 dB
+     - 1.45 dB
      - 3 dB
 
-The worst rejection is at ss_hot with no load and at ss_cold's passives with 10 mA at 85 C. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
+The worst rejection is at ss_cold's passives with 10 mA at 85 C, then at ss_hot with no load. The lowest phase margins are at ff_hot, 2.0 V, 85 C with no load, where the loop crosses over highest, and the margin at the pass gate with no load is 49 to 57 degrees at every corner. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
 
-The model's figure is the largest disagreement over the four loads at each corner: 0.43 dB at tt, 0.69 dB at ss_cold, 0.28 dB at ff_hot and 0.44 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
+The model's figure is the largest disagreement over the four loads at each corner: 0.78 dB at tt, 1.45 dB at ss_cold, 0.36 dB at ff_hot and 0.43 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
 
 Error budget
 ------------
 
 The output error before trim is the output_error row, the mean and three sigma of vout under mismatch at 1 mA at every corner, with a limit of 3 % (36 mV). We split it into three terms, each from its own bench, and set their sum against the whole regulator.
 
-- Amplifier offset. The amplifier_offset bench holds vout at 1.2 V with a source and drives vfb. It finds the vfb at which the pass device carries 1 mA plus the divider's current (17.7 to 37.6 uA over the corners), by a DC sweep of vfb in steps of 0.2 mV and then of 1 uV. The offset at vfb, times the divider's ratio of 3, is the term at vout. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here.
+- Amplifier offset. The amplifier_offset bench holds vout at 1.2 V with a source and drives vfb. It finds the vfb at which the pass device carries 1 mA plus the divider's current (17.7 to 37.6 uA over the corners), by a DC sweep of vfb in steps of 0.2 mV and then of 1 uV. The offset at vfb, times the divider's ratio of 3, is the term at vout. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here. With the loop open, its first operating point and the ends of its coarse sweep sit at the rails, and signoff notes that some of them converged only by ngspice's transient fallback (design notes, Open-loop operating point of the offset bench).
 - Divider ratio. The divider_ratio bench holds vout at 1.2 V, loads vfb with the error amplifier and its bias, and prints vref times the ratio less 3.
 - Load regulation. The load_reg bench prints the change of vout from no load to 1 mA, beside its 0.1 to 10 mA figure. It runs at 1.5 V and at -20 and 85 C at each corner, with no mismatch.
 
@@ -203,10 +203,10 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - Planned budget
    * - Amplifier offset
      - amplifier_offset, 30 samples at each corner
-     - -18.2 to +16.7
-     - -17.1 to +16.1
-     - -21.1 to +17.9
-     - -22.5 to +18.8
+     - -5.4 to +4.5
+     - -5.1 to +4.5
+     - -6.2 to +4.3
+     - -6.7 to +4.0
      - 10.8 (input pair 7, load 8 and booster 2 in quadrature)
    * - Divider ratio
      - divider_ratio, 30 samples at each corner
@@ -217,24 +217,24 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 6
    * - Load regulation, 0 to 1 mA
      - load_reg, 1.5 V, -20 and 85 C
-     - 0.007 to 0.039
-     - 0.007 to 0.031
-     - 0.009 to 0.061
-     - 0.009 to 0.039
+     - 0.000 to 0.004
+     - 0.002 to 0.006
+     - 0.001 to 0.006
+     - 0.002 to 0.006
      - 4
    * - Sum of the terms
      - quadrature of the random terms, load term added
-     - -18.3 to +17.8
-     - -17.1 to +17.2
-     - -21.1 to +18.9
-     - -22.5 to +19.7
+     - -6.4 to +6.5
+     - -6.1 to +6.5
+     - -7.1 to +6.2
+     - -7.6 to +6.0
      - 17
    * - Whole regulator, output_error
      - output_error, 30 samples at each corner
-     - -18.5 to +17.2
-     - -17.3 to +16.6
-     - -21.2 to +18.2
-     - -22.7 to +19.2
+     - -6.0 to +5.5
+     - -6.1 to +5.4
+     - -6.8 to +5.3
+     - -7.3 to +5.1
      - 36, the limit
 
 .. list-table:: Mean and sigma of the mismatch terms, mV at vout
@@ -247,15 +247,15 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - ff_hot
      - ss_hot
    * - Amplifier offset, mean
-     - -0.75
-     - -0.46
-     - -1.60
-     - -1.87
+     - -0.45
+     - -0.29
+     - -0.95
+     - -1.32
    * - Amplifier offset, sigma
-     - 5.83
-     - 5.54
-     - 6.49
-     - 6.89
+     - 1.63
+     - 1.59
+     - 1.74
+     - 1.79
    * - Divider ratio, mean
      - 0.50
      - 0.50
@@ -266,16 +266,27 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 1.39
      - 1.39
      - 1.39
+   * - Whole regulator, mean
+     - -0.25
+     - -0.32
+     - -0.74
+     - -1.12
+   * - Whole regulator, sigma
+     - 1.92
+     - 1.92
+     - 2.02
+     - 2.06
 
-The amplifier and divider figures come from `signoff sim signoff/hogtide.toml amplifier_offset divider_ratio -j 3` at the commit that adds those benches, and the signoff run of the electrical characteristics gave the same bands. The load-regulation figures come from `signoff sim signoff/hogtide.toml load_reg -j 3` at the commit that adds the 0 to 1 mA figure. The whole regulator's row is the README's Results table, from one `signoff run signoff/hogtide.toml` at the commit that adds that table, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
+All figures in these two tables come from the signoff run of the electrical characteristics. The whole regulator's row is the output_error row, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
 
-We read the table as follows.
+We read the tables as follows.
 
-- The sum of the terms lies within 0.7 mV of the whole regulator's band at every corner, so the three runs account for the output error.
-- The amplifier offset is nearly all of the error. Its three sigma is 16.6 to 20.7 mV against the planned 10.8 mV, 1.5 to 1.9 times the plan. The plan gave the booster 2 mV because it counted on the error amplifier's gain ahead of it, but the error amplifier is built with only about 5 dB of gain (1.47), so the booster's 4/2 um input pair (about 2.2 mV sigma for the pair at the kit's 4.5 mV um) reaches vfb almost whole. The row amplifier_offset holds the plan's 10.8 mV, misses it and stands on the pending list, while output_error meets the specification's 36 mV for the sum.
+- The sum of the terms lies within 1.1 mV of the whole regulator's band at every corner, and its sigma is 2.1 to 2.3 mV against 1.9 to 2.1 mV for the whole. With 30 samples a sigma is known to about 13 %, so the three runs account for the output error.
+- The amplifier offset is 4.0 to 6.7 mV at three sigma, inside the planned 10.8 mV at every corner. Its mean moves from -0.3 mV at ss_cold to -1.3 mV at ss_hot. By a hand estimate from the operating point, that systematic part comes mostly from the input pair's two drains, which sit far apart (x at a gate-source voltage, out at bal), so the two devices carry different currents through their output conductance.
+- The first cut missed the plan by 1.5 to 1.9 times (-22.5 to +18.8 mV at ss_hot). Its error amplifier had a gain of 1.47, which passed the booster's 4/2 um pair almost whole to vfb. The resized amplifier has a gain near 3, a 60/4 um input pair, a 20/16 um load and a 24/3 um booster pair, and bal sits higher so the booster's pair stays saturated. The design notes give the steps.
 - The divider's ratio takes 4.2 mV at three sigma, inside its 6 mV. Its ratio depends on matching alone, so its spread is the same at every corner.
-- The load-regulation term is below 0.1 mV, far inside its 4 mV. The loop's DC gain is very high (in a run at tt with no mismatch the pass current moved by about 0.6 mA per microvolt of vfb near 1 mA), so the amplifier bench at 1 mA already holds the loop's error at that load, and the term adds almost nothing.
-- The whole regulator's output error of -22.7 to +19.2 mV at worst still meets the 36 mV limit, with the amplifier's share over its plan.
+- The load-regulation term is below 0.01 mV, far inside its 4 mV.
+- The whole regulator's output error of -7.3 to +5.1 mV at worst (ss_hot) is a fifth of the 36 mV limit.
 - The plan states its total as 17 mV. Its terms as listed give 16.4 mV, the root sum of 7, 8, 2 and 6 mV plus 4 mV.
 
 Plots
@@ -291,32 +302,32 @@ The plots are written by `make plots` (scripts/plots.tcl), which runs the benche
 
 .. image:: plots/psr_ss_hot.png
 
-Supply rejection from 1 kHz to 10 MHz at 0, 1 and 10 mA and 1.5 V in, from the psr bench at each corner. In these runs it is -36.4 dB at worst at 100 kHz (ss_hot, no load). At 1 kHz it reaches -76 to -86 dB at tt, ss_cold and ff_hot, but only about -54 dB at ss_hot, where the rejection stays flat up to about 10 kHz. The 10 mA curve rises to -10 to -12 dB at 10 MHz at every corner. The psr_100k row also runs at -20 and 85 C at every corner, which these plots leave out.
+Supply rejection from 1 kHz to 10 MHz at 0, 1 and 10 mA and 1.5 V in, from the psr bench at each corner. In these runs it is -42.3 dB at worst at 100 kHz (ss_cold, 10 mA). At 1 kHz it reaches -79 to -95 dB at tt, ss_cold and ff_hot, and -63 to -66 dB at ss_hot, where the rejection stays nearly flat up to about 10 kHz. The 10 mA curve rises to -9.6 to -12.2 dB at 10 MHz. The psr_100k row also runs at -20 and 85 C at every corner, which these plots leave out.
 
 .. image:: plots/loop_gain_tt.png
 
-Loop gain with the probe at vfb, by Tian's method, at 0, 1 and 10 mA at tt (1.8 V, 27 C), from the stability bench. The gain at 1 Hz is 111 to 125 dB, and it crosses unity at 0.66 to 0.76 MHz with 64 to 78 degrees of margin. Below crossover the phase dips to about -165 degrees near 20 kHz and recovers before unity gain.
+Loop gain with the probe at vfb, by Tian's method, at 0, 1 and 10 mA at tt (1.8 V, 27 C), from the stability bench. The gain at 1 Hz is 128 to 144 dB, and it crosses unity at 1.05 to 1.26 MHz with 57 to 74 degrees of margin. Below crossover the phase dips to about -172 degrees near 7 kHz, where the gain is still far above unity, and recovers before crossover.
 
 .. image:: plots/load_step.png
 
-The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the load_step bench at each corner. The undershoot is 31.8 to 35.3 mV, and the overshoot on release 37 to 61 mV, the largest at ss_cold.
+The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the load_step bench at each corner. The undershoot is 24.5 to 26.1 mV, and the overshoot on release 27 to 45 mV, the largest at ss_cold.
 
 .. image:: plots/startup_tt.png
 
-Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.9 us after en, and overshoots by 0.04 % at most.
+Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.6 to 7.8 us after en, and overshoots by less than 0.001 %.
 
 Model
 -----
 
-The real-number model agrees with the transistors within 0.69 dB on the rejection at 100 kHz at every corner and load, as the table above gives. `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit.
+The real-number model agrees with the transistors within 1.45 dB on the rejection at 100 kHz at every corner and load, as the table above gives. `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit.
 
 .. image:: plots/model_psr.png
 
-From 1 kHz to 300 kHz the model follows the transistors within about 3 dB at 0, 1 and 10 mA. Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors, and it misses their hump near crossover (-31.5 dB at 1 MHz, no load, against -42 dB from the model). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts grow with frequency. A frequency-domain sum of the block runs' admittances taken at 1 MHz (the model bench's tt block decks run once more with ngspice at 1 MHz, extracted core, outside any make target) gives -28.2 dB there, so the blocks hold the hump and the model's first-order forms lose it. Rejection above 300 kHz at light load should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
+From 20 kHz to 300 kHz the model follows the transistors within about 4 dB at 0, 1 and 10 mA. Below 20 kHz it levels off near -67 dB, while the transistors reach -87 to -95 dB at 1 kHz, so the model reads up to 28 dB worse there (review case M11). Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors at 1 MHz (-45.7 against -35.2 dB, no load) and misses their hump near crossover (review case M4). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts change with frequency. Rejection below 20 kHz and above 300 kHz should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
 
 .. image:: plots/model_load_step.png
 
-The model's load step follows the transistors' within a few millivolts, with the same peak on release. The model's own testbench (`make model`, tt defaults) gives 33.0 mV of undershoot, against 33.2 mV from the transistors' load_step bench at tt in the signoff run of the electrical characteristics.
+The model's load step follows the transistors' within a few millivolts, with the same peak on release. The model's own testbench (`make model`, tt defaults) gives 25.9 mV of undershoot, against 25.3 mV from the transistors' load_step bench at tt in the signoff run of the electrical characteristics.
 
 Crossings
 ---------
@@ -326,7 +337,7 @@ Crossings
 What was not run
 ----------------
 
-- The error amplifier's input pair, its load and the booster were not run as separate terms, so the plan's three lines for them have one figure between them.
+- The error amplifier's input pair, its load and the booster were not run as separate terms in signoff, so the plan's three lines for them have one figure between them. The design notes give a split from plain ngspice runs of the schematic.
 - The error-budget benches ran at each corner's own input and temperature, and at no other input or temperature.
 - The load-regulation term ran with no mismatch, at 1.5 V only.
 - The plots are at each corner's own temperature only. The loop gain and start-up are at tt only, and the loop gain with the probe at the pass gate is not plotted.

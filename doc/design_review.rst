@@ -136,7 +136,7 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
 Review of the whole circuit with its model
 ------------------------------------------
 
-With the model, the error budget and the drawn schematics in place, the whole circuit, its benches and the model were read again as a designer would, for operation, limits and mode changes, and budgets. M1 to M4 came from this cut's own runs. M5 to M10 came from a second reading with its own runs (plain ngspice decks on the extracted core at one thread, schematic what-ifs and Icarus runs of the model), whose figures are given as that reading found them and were not run again here, except where the case says so. Figures are from the extracted core unless the case says otherwise.
+With the model, the error budget and the drawn schematics in place, the whole circuit, its benches and the model were read again as a designer would, for operation, limits and mode changes, and budgets. M1 to M4 came from this cut's own runs. M5 to M10 came from a second reading with its own runs (plain ngspice decks on the extracted core at one thread, schematic what-ifs and Icarus runs of the model), whose figures are given as that reading found them and were not run again here, except where the case says so. M11 came from `make curves` after the error amplifier and booster were resized for M2. Figures are from the extracted core unless the case says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ With the model, the error budget and the drawn schematics in place, the whole ci
      - near false pass of startup_overshoot
      - Fixed. The bench prints 999 for the overshoot too unless the final value is regulated, and the measurement tests hold a dead output.
      - tests/test_measures.tcl; startup_dead and startup_dead_time
+   * - M11
+     - After the resize, the model's rejection at tt levels off near -67 dB below 20 kHz, while the transistors reach -87 to -95 dB at 1 kHz (`make curves`, extracted core). The error amplifier's supply feed is fitted as a conductance and a capacitance at 100 kHz, and its conductance, -0.45 mV/V of ve - vref2 at tt, acts down to DC as an input offset that follows vin, which the loop cannot divide. Divided by the amplifier's gain of 3 and times the divider's 3 it gives about -67 dB.
+     - risks records taken from the model below 20 kHz, where it reads worse than the transistors
+     - Not fixed. The datasheet says that rejection below 20 kHz comes from the transistors, and the row is at 100 kHz. The fix is a feed that falls to its DC value below the error amplifier's own corner, fitted at two frequencies.
+     - `make curves`, doc/plots/model_psr.png
