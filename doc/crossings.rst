@@ -3,9 +3,9 @@ Crossings of the specification's ranges
 
 This note is written by scripts/crossings.tcl (`make crossings`), so edit the script and not the note.
 
-We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through `signoff sim` of the configuration benches/crossings.toml. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about 43 minutes on 2 cores.
+We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through `signoff sim` of the configuration benches/crossings.toml. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about 45 minutes on 2 cores.
 
-The run used commit 5f299f9, with no uncommitted change in xschem/, spice/, layout/, signoff/ or the bench decks.
+The run used commit 3539008, with no uncommitted change in xschem/, spice/, layout/, signoff/ or the bench decks.
 
 The netlists were no older than their schematics, and the netlists, layouts, top level, decks and configurations were the same at the end of the run as at its start.
 
@@ -106,7 +106,7 @@ regulation
      - Verdict
    * - ss_cold
      - regulation_tt
-     - 1.1985 V
+     - 1.1991 V
      - 1.5
      - 85.0
      - 10 mA
@@ -114,7 +114,7 @@ regulation
      - met on the schematic
    * - ss_cold
      - regulation
-     - 1.1985 V
+     - 1.1991 V
      - 1.5
      - 85.0
      - 10 mA
@@ -122,39 +122,39 @@ regulation
      - met on the schematic
    * - ss_hot
      - regulation_tt
-     - 1.1974 V
-     - 2.0
+     - 1.1984 V
+     - 1.5
      - 85.0
      - 10 mA
      - at least 1.164, at most 1.236
      - met on the schematic
    * - ss_hot
      - regulation
-     - 1.1974 V
+     - 1.1984 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.164, at most 1.236
+     - met on the schematic
+   * - ff_hot
+     - regulation_tt
+     - 1.1987 V
      - 2.0
      - 85.0
      - 10 mA
      - at least 1.164, at most 1.236
      - met on the schematic
    * - ff_hot
-     - regulation_tt
-     - 1.1978 V
-     - 1.5
-     - 85.0
-     - 10 mA
-     - at least 1.164, at most 1.236
-     - met on the schematic
-   * - ff_hot
      - regulation
-     - 1.1978 V
-     - 1.5
+     - 1.1987 V
+     - 2.0
      - 85.0
      - 10 mA
      - at least 1.164, at most 1.236
      - met on the schematic
    * - ff_wcs
      - regulation_tt
-     - 1.1987 V
+     - 1.1993 V
      - 1.5
      - 85.0
      - 10 mA
@@ -162,7 +162,7 @@ regulation
      - met on the schematic
    * - ff_wcs
      - regulation
-     - 1.1987 V
+     - 1.1993 V
      - 1.5
      - 85.0
      - 10 mA
@@ -170,7 +170,7 @@ regulation
      - met on the schematic
    * - tt_wcs
      - regulation_tt
-     - 1.1986 V
+     - 1.1992 V
      - 1.5
      - 85.0
      - 10 mA
@@ -178,7 +178,7 @@ regulation
      - met on the schematic
    * - tt_wcs
      - regulation
-     - 1.1986 V
+     - 1.1992 V
      - 1.5
      - 85.0
      - 10 mA
@@ -186,7 +186,7 @@ regulation
      - met on the schematic
    * - tt_bcs
      - regulation_tt
-     - 1.1976 V
+     - 1.1986 V
      - 1.5
      - 85.0
      - 10 mA
@@ -194,7 +194,7 @@ regulation
      - met on the schematic
    * - tt_bcs
      - regulation
-     - 1.1976 V
+     - 1.1986 V
      - 1.5
      - 85.0
      - 10 mA
@@ -217,7 +217,7 @@ psr
      - Verdict
    * - ss_cold
      - psr_100k
-     - -34.792 dB
+     - -39.676 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -225,7 +225,7 @@ psr
      - met on the schematic
    * - ss_cold
      - psr_100k_stretch
-     - -34.792 dB
+     - -39.676 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -233,7 +233,7 @@ psr
      - met on the schematic (stretch)
    * - ss_hot
      - psr_100k
-     - -36.381 dB
+     - -43.156 dB
      - 1.5
      - 85.0
      - 0 mA
@@ -241,7 +241,7 @@ psr
      - met on the schematic
    * - ss_hot
      - psr_100k_stretch
-     - -36.381 dB
+     - -43.156 dB
      - 1.5
      - 85.0
      - 0 mA
@@ -249,7 +249,7 @@ psr
      - met on the schematic (stretch)
    * - ff_hot
      - psr_100k
-     - -44.112 dB
+     - -48.038 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -257,7 +257,7 @@ psr
      - met on the schematic
    * - ff_hot
      - psr_100k_stretch
-     - -44.112 dB
+     - -48.038 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -265,7 +265,7 @@ psr
      - met on the schematic (stretch)
    * - ff_wcs
      - psr_100k
-     - -36.984 dB
+     - -42.246 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -273,7 +273,7 @@ psr
      - met on the schematic
    * - ff_wcs
      - psr_100k_stretch
-     - -36.984 dB
+     - -42.246 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -281,7 +281,7 @@ psr
      - met on the schematic (stretch)
    * - tt_wcs
      - psr_100k
-     - -36.071 dB
+     - -41.234 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -289,7 +289,7 @@ psr
      - met on the schematic
    * - tt_wcs
      - psr_100k_stretch
-     - -36.071 dB
+     - -41.234 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -297,18 +297,18 @@ psr
      - met on the schematic (stretch)
    * - tt_bcs
      - psr_100k
-     - -42.706 dB
+     - -46.607 dB
      - 1.5
      - 85.0
-     - 10 mA
+     - 0 mA
      - at most -26
      - met on the schematic
    * - tt_bcs
      - psr_100k_stretch
-     - -42.706 dB
+     - -46.607 dB
      - 1.5
      - 85.0
-     - 10 mA
+     - 0 mA
      - at most -32
      - met on the schematic (stretch)
 
@@ -328,7 +328,7 @@ stability
      - Verdict
    * - ss_cold
      - phase_margin
-     - 64.186 deg
+     - 59.212 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -336,7 +336,7 @@ stability
      - met on the schematic
    * - ss_cold
      - phase_margin_gate
-     - 66.638 deg
+     - 51.504 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -344,15 +344,15 @@ stability
      - met on the schematic
    * - ss_hot
      - phase_margin
-     - 59.436 deg
-     - 1.5
+     - 51.97 deg
+     - 2.0
      - 85.0
      - 0 mA
      - at least 45
      - met on the schematic
    * - ss_hot
      - phase_margin_gate
-     - 67.134 deg
+     - 50.395 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -360,7 +360,7 @@ stability
      - met on the schematic
    * - ff_hot
      - phase_margin
-     - 59.167 deg
+     - 50.28 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -368,23 +368,23 @@ stability
      - met on the schematic
    * - ff_hot
      - phase_margin_gate
-     - 66.959 deg
+     - 49.353 deg
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at least 45
+     - met on the schematic
+   * - ff_wcs
+     - phase_margin
+     - -99 deg
      - 2.0
      - -20.0
-     - 0 mA
+     - 1 mA
      - at least 45
-     - met on the schematic
-   * - ff_wcs
-     - phase_margin
-     - 63.535 deg
-     - 2.0
-     - 85.0
-     - 0 mA
-     - at least 45
-     - met on the schematic
+     - missed on the schematic
    * - ff_wcs
      - phase_margin_gate
-     - 66.253 deg
+     - 50.523 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -392,7 +392,7 @@ stability
      - met on the schematic
    * - tt_wcs
      - phase_margin
-     - 63.876 deg
+     - 58.29 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -400,7 +400,7 @@ stability
      - met on the schematic
    * - tt_wcs
      - phase_margin_gate
-     - 66.338 deg
+     - 50.912 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -408,7 +408,7 @@ stability
      - met on the schematic
    * - tt_bcs
      - phase_margin
-     - 59.374 deg
+     - 51.022 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -416,7 +416,7 @@ stability
      - met on the schematic
    * - tt_bcs
      - phase_margin_gate
-     - 66.868 deg
+     - 49.643 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -439,96 +439,96 @@ startup
      - Verdict
    * - ss_cold
      - startup_time
-     - 13.449 us
+     - 13.758 us
      - 1.5
      - -20.0
-     - 10 mA
+     - 0 mA
      - at most 20
      - met on the schematic
    * - ss_cold
      - startup_overshoot
-     - 0.090564 %
-     - 2.0
-     - -20.0
+     - 8.3396e-05 %
+     - 1.5
+     - 85.0
      - 0 mA
      - at most 5
      - met on the schematic
    * - ss_hot
      - startup_time
-     - 7.431 us
+     - 6.9358 us
      - 1.5
-     - 85.0
-     - 10 mA
+     - -20.0
+     - 0 mA
      - at most 20
      - met on the schematic
    * - ss_hot
      - startup_overshoot
-     - 0.14565 %
-     - 2.0
+     - 0 %
+     - 1.5
      - -20.0
      - 0 mA
      - at most 5
      - met on the schematic
    * - ff_hot
      - startup_time
-     - 7.212 us
+     - 6.6935 us
      - 1.5
-     - 85.0
-     - 10 mA
+     - -20.0
+     - 0 mA
      - at most 20
      - met on the schematic
    * - ff_hot
      - startup_overshoot
-     - 0.15997 %
+     - 0.0022523 %
      - 2.0
-     - -20.0
-     - 0 mA
-     - at most 5
-     - met on the schematic
-   * - ff_wcs
-     - startup_time
-     - 13.223 us
-     - 1.5
-     - -20.0
-     - 10 mA
-     - at most 20
-     - met on the schematic
-   * - ff_wcs
-     - startup_overshoot
-     - 0.17536 %
-     - 2.0
-     - -20.0
-     - 0 mA
-     - at most 5
-     - met on the schematic
-   * - tt_wcs
-     - startup_time
-     - 13.328 us
-     - 1.5
-     - -20.0
-     - 10 mA
-     - at most 20
-     - met on the schematic
-   * - tt_wcs
-     - startup_overshoot
-     - 0.11724 %
-     - 2.0
-     - -20.0
-     - 0 mA
-     - at most 5
-     - met on the schematic
-   * - tt_bcs
-     - startup_time
-     - 7.3305 us
-     - 1.5
      - 85.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
+   * - ff_wcs
+     - startup_time
+     - 13.621 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ff_wcs
+     - startup_overshoot
+     - 0 %
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
+   * - tt_wcs
+     - startup_time
+     - 13.738 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - tt_wcs
+     - startup_overshoot
+     - 8.3369e-05 %
+     - 1.5
+     - -20.0
      - 10 mA
+     - at most 5
+     - met on the schematic
+   * - tt_bcs
+     - startup_time
+     - 6.7535 us
+     - 1.5
+     - -20.0
+     - 0 mA
      - at most 20
      - met on the schematic
    * - tt_bcs
      - startup_overshoot
-     - 0.15123 %
-     - 2.0
+     - 0 %
+     - 1.5
      - -20.0
      - 0 mA
      - at most 5
@@ -550,7 +550,7 @@ load_step
      - Verdict
    * - ss_cold
      - undershoot
-     - 37.175 mV
+     - 27.515 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -558,7 +558,7 @@ load_step
      - met on the schematic
    * - ss_cold
      - undershoot_stretch
-     - 37.175 mV
+     - 27.515 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -566,7 +566,7 @@ load_step
      - met on the schematic (stretch)
    * - ss_hot
      - undershoot
-     - 32.844 mV
+     - 24.546 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -574,7 +574,7 @@ load_step
      - met on the schematic
    * - ss_hot
      - undershoot_stretch
-     - 32.844 mV
+     - 24.546 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -582,7 +582,7 @@ load_step
      - met on the schematic (stretch)
    * - ff_hot
      - undershoot
-     - 31.781 mV
+     - 24.632 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -590,7 +590,7 @@ load_step
      - met on the schematic
    * - ff_hot
      - undershoot_stretch
-     - 31.781 mV
+     - 24.632 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -598,7 +598,7 @@ load_step
      - met on the schematic (stretch)
    * - ff_wcs
      - undershoot
-     - 36.763 mV
+     - 28.059 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -606,7 +606,7 @@ load_step
      - met on the schematic
    * - ff_wcs
      - undershoot_stretch
-     - 36.763 mV
+     - 28.059 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -614,7 +614,7 @@ load_step
      - met on the schematic (stretch)
    * - tt_wcs
      - undershoot
-     - 36.906 mV
+     - 27.753 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -622,7 +622,7 @@ load_step
      - met on the schematic
    * - tt_wcs
      - undershoot_stretch
-     - 36.906 mV
+     - 27.753 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -630,7 +630,7 @@ load_step
      - met on the schematic (stretch)
    * - tt_bcs
      - undershoot
-     - 32.031 mV
+     - 24.463 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -638,7 +638,7 @@ load_step
      - met on the schematic
    * - tt_bcs
      - undershoot_stretch
-     - 32.031 mV
+     - 24.463 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -648,12 +648,17 @@ load_step
 Misses
 ------
 
-No row missed at any case.
+Each miss gives the row's worst figure at its corner.
+
+- ff_wcs, stability, phase_margin: -99 deg at 2.0 V, -20.0 C, load 1 mA, against at least 45 (missed on the schematic, 12 values from -99 to 76.231, 2 outside)
 
 Bench messages
 --------------
 
-No bench printed a message about a failed window, operating point or loop in any run.
+- stability, ff_wcs_iload_0.001_temp_-20.0_vdd_2.0: loop gain at vfb: positive feedback, the phase is -94.9208 degrees at 1 Hz
+- stability, ff_wcs_iload_0.001_temp_-20.0_vdd_2.0: stability: no valid margin at vfb, phase_margin_deg printed as -99
+- stability, ff_wcs_iload_0.01_temp_-20.0_vdd_2.0: loop gain at vfb: positive feedback, the phase is -170.85 degrees at 1 Hz
+- stability, ff_wcs_iload_0.01_temp_-20.0_vdd_2.0: stability: no valid margin at vfb, phase_margin_deg printed as -99
 
 Commands
 --------

@@ -332,7 +332,12 @@ The model's load step follows the transistors' within a few millivolts, with the
 Crossings
 ---------
 
-`make crossings` ran the shortest bench of each block (regulation, psr, stability, load_step and startup) on the extracted core at the crossings that the specification's ranges allow: slow and cold, fast and hot at the lowest input, and the passives at the corner opposite the transistors, each at 1.5 and 2.0 V and -20 and 85 C. No row missed in any of its 30 runs, which doc/crossings.rst lists with their figures. They ran at the commit that adds doc/crossings.rst, with the same circuit as this datasheet.
+`make crossings` ran the shortest bench of each block (regulation, psr, stability, load_step and startup) on the extracted core at the crossings that the specification's ranges allow: slow and cold, fast and hot at the lowest input, and the passives at the corner opposite the transistors, each at 1.5 and 2.0 V and -20 and 85 C. doc/crossings.rst lists the 30 runs with their figures. They ran at the commit that adds the datasheet's figures for the resized core, with the same circuit as this datasheet. One row missed, a listed miss (review case M12).
+
+- At ff_wcs (fast transistors, passives at their worst case), 2.0 V, -20 C, with 1 and 10 mA, the stability bench printed -99 for the margin at vfb. Its loop gain at 1 Hz is 165 and 152 dB, and the bench read the phase there as -95 and -171 degrees, past its 90 degree test for positive feedback.
+- The curves that the runs wrote cross unity once, at 0.83 and 1.05 MHz, with 75.6 and 72.1 degrees of margin, and the probe at the pass gate gives 84.6 and 85.6 degrees. The operating point and the transient from en give 1.1995 V at both loads.
+- A copy of the 10 mA deck swept from 1 mHz gives a flat 151.6 dB with a phase of -180 degrees down to 1 mHz. We read this as Tian's formula losing its sign at 150 dB and more, where its denominator is a small difference of large terms, since a loop in positive feedback at DC could not regulate. We did not prove it with another method.
+
 
 What was not run
 ----------------

@@ -136,7 +136,7 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
 Review of the whole circuit with its model
 ------------------------------------------
 
-With the model, the error budget and the drawn schematics in place, the whole circuit, its benches and the model were read again as a designer would, for operation, limits and mode changes, and budgets. M1 to M4 came from this cut's own runs. M5 to M10 came from a second reading with its own runs (plain ngspice decks on the extracted core at one thread, schematic what-ifs and Icarus runs of the model), whose figures are given as that reading found them and were not run again here, except where the case says so. M11 came from `make curves` after the error amplifier and booster were resized for M2. Figures are from the extracted core unless the case says otherwise.
+With the model, the error budget and the drawn schematics in place, the whole circuit, its benches and the model were read again as a designer would, for operation, limits and mode changes, and budgets. M1 to M4 came from this cut's own runs. M5 to M10 came from a second reading with its own runs (plain ngspice decks on the extracted core at one thread, schematic what-ifs and Icarus runs of the model), whose figures are given as that reading found them and were not run again here, except where the case says so. M11 came from `make curves` and M12 from `make crossings` after the error amplifier and booster were resized for M2. Figures are from the extracted core unless the case says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ With the model, the error budget and the drawn schematics in place, the whole ci
      - risks records taken from the model below 20 kHz, where it reads worse than the transistors
      - Not fixed. The datasheet says that rejection below 20 kHz comes from the transistors, and the row is at 100 kHz. The fix is a feed that falls to its DC value below the error amplifier's own corner, fitted at two frequencies.
      - `make curves`, doc/plots/model_psr.png
+   * - M12
+     - At the crossing ff_wcs, 2.0 V, -20 C, 1 and 10 mA, the stability bench prints -99 for the margin at vfb. The resized amplifier raised the loop's gain at 1 Hz to 152 to 165 dB there, and the bench's test for positive feedback, a phase past 90 degrees at 1 Hz, trips on phases of -95 and -171 degrees.
+     - false miss at a crossing, or a hidden DC sign error
+     - Not fixed. The written curves cross unity once with 75.6 and 72.1 degrees, the gate probe gives 84.6 and 85.6 degrees, and vout regulates at 1.1995 V. A sweep from 1 mHz reads -180 degrees at 151.6 dB, flat, which we take for Tian's formula losing its sign at that gain. The fix is a sign test from the operating point's DC loop gain rather than from the phase at 1 Hz, with the signoff rows run again.
+     - doc/crossings.rst, listed miss

@@ -98,7 +98,7 @@ All figures below come from one `signoff run signoff/hogtide.toml` at the commit
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k and both margins run at -20 and 85 C at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-In that run every row was met. Its only failing item was the pending row for amplifier_offset, which signoff asks to remove once the row is met, and the row is now off the list, which holds nothing. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. signoff notes that some operating points of the amplifier_offset bench converged only by ngspice's transient fallback (doc/design_notes.rst, Open-loop operating point of the offset bench). `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -39.7 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst.
+In that run every row was met. Its only failing item was the pending row for amplifier_offset, which signoff asks to remove once the row is met, and the row is now off the list, which holds nothing. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. signoff notes that some operating points of the amplifier_offset bench converged only by ngspice's transient fallback (doc/design_notes.rst, Open-loop operating point of the offset bench). `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -39.7 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, with one listed miss, a margin at ff_wcs that the stability bench cannot read (review case M12).
 
 The amplifier_offset row holds the error budget's planned share for the error amplifier and booster, which the resized amplifier meets (doc/datasheet.rst, Error budget).
 
@@ -110,7 +110,7 @@ The amplifier_offset row holds the error budget's planned share for the error am
 - `make plots` runs the psr, stability, load_step and startup benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves that the benches write into their run folders. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
 - `make model` runs the model's self-checking testbench in Icarus.
 - `make curves` fits the model at tt through the model bench, then draws its supply rejection and load step beside the transistors' into doc/plots/. It needs gnuplot-nox as `make plots` does.
-- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. It took 43 minutes at the commit that adds doc/crossings.rst and is not part of CI.
+- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. It took about 45 minutes on 2 cores for the resized core and is not part of CI.
 - `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests, the rule measures and the model's testbench, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Other tools are xschem, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module (`$PYTHON_EXE`), Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing and runs `make check`.
