@@ -203,3 +203,20 @@ signoff notes that operating points of the amplifier_offset bench converged only
 - Cause: the bench holds vout and drives vfb, so the loop is open with its whole DC gain. At vfb = vref and at the ends of the coarse sweep the booster and the gate sit at their rails, and at ss_cold plain Newton, gmin and source stepping all fail there. With `optran 0 1 1 0 10u 0` added to a copy of the deck for ss_cold, sample 1, the first operating point fails outright.
 - Why we keep it: the figures taken from that operating point are vref, the bias node degen and the divider's current, which do not depend on the loop's railed state. The crossing itself lies inside the fine sweep, where each point starts from the one before it in the loop's linear range, and the pass current falls monotonically through the target. The whole regulator's output_error, a closed-loop bench with the fallback off, gives a band that agrees with the sum of the offset and divider terms within the spread of 30 samples at every corner (doc/datasheet.rst, Error budget).
 - Not done: a bench that finds the offset in closed loop, which would avoid the railed state. The note stays in signoff's output.
+
+Margin unread at a crossing
+---------------------------
+
+`make crossings` on the resized core missed one row. At ff_wcs, 2.0 V, -20 C, with 1 and 10 mA, the stability bench printed -99 for the margin at vfb, where the first cut had met every crossing. The figures are from that run, core extracted.
+
+- Cause: the higher gain of the error amplifier and booster raised the loop gain at 1 Hz to 152 to 165 dB there. The bench takes a phase past 90 degrees at 1 Hz for positive feedback, and it read -95 and -171 degrees. The curves that the runs wrote cross unity once with 75.6 and 72.1 degrees of margin, and vout regulates at 1.1995 V. A copy of the 10 mA deck swept from 1 mHz reads a flat 151.6 dB at -180 degrees, which we take for Tian's formula losing its sign at that gain.
+- Fix: none yet. The miss stays listed in doc/crossings.rst and as review case M12. A sign test from the operating point's DC loop gain would replace the phase test, with the signoff rows run again.
+
+Crossings run spoiled by a rebuilt layout
+-----------------------------------------
+
+The first `make crossings` on the resized core refused to write its note, because a layout changed during the run.
+
+- Cause: `make curves` ran beside it, and its make target depends on `layout`, which rewrites the GDS that the crossings' extractions read.
+- Fix: the crossings ran again with nothing else building, about 45 minutes on 2 cores. The crossings script's own guard caught the mix, so no mixed figures were written.
+

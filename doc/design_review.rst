@@ -110,7 +110,7 @@ The first circuit was reviewed against its netlist, benches and waveforms, with 
    * - R2
      - Cc's bottom plate sat on cbn, whose pole its plate parasitic lowers under a local loop that already peaked near 9 MHz, and only the vfb probe looked at that loop.
      - risks phase_margin after extraction
-     - Cc is turned, with its bottom plate on vout, and the layout keeps lower metal from under it. The stability bench runs Tian's probe at vfb and at the pass gate in one deck. The gate margin first came out at 20.6 to 56.5 degrees, because at 10 mA and 2.0 V the gate and vout made two integrators in the buffer's local loop. The output capacitor now returns to ground through about 100 ohm, and the gate margin was 66.5 to 98.4 degrees. After the error amplifier's gain was raised for its offset (M2) it is 49.4 to 93.9 degrees. The design notes give the six attempts before that fix.
+     - Cc is turned, with its bottom plate on vout, and the layout keeps lower metal from under it. The stability bench runs Tian's probe at vfb and at the pass gate in one deck. The gate margin first came out at 20.6 to 56.5 degrees, because at 10 mA and 2.0 V the gate and vout made two integrators in the buffer's local loop. The output capacitor now returns to ground through about 100 ohm, and the gate margin was 66.5 to 98.4 degrees. After the error amplifier's gain was raised for its offset (M2) it is 49.4 to 93.9 degrees in `signoff run signoff/hogtide.toml` at 34bb786, core extracted. The design notes give the six attempts before that fix.
      - phase_margin_gate, a row of signoff/hogtide.toml at every corner, input, temperature and load
    * - R3
      - With en low the secondary amplifier's tail and the error amplifier's tail and output floated, and every transient bench started from ngspice's transient fallback.
@@ -155,7 +155,7 @@ With the model, the error budget and the drawn schematics in place, the whole ci
    * - M2
      - The error amplifier and booster give -22.5 to +18.8 mV at vout at three sigma (ss_hot), against the plan's 10.8 mV for them. The booster's 4/2 um pair sits behind an error amplifier of only 1.47 V/V, so its offset reaches vfb almost whole.
      - none while output_error holds
-     - Fixed. The error amplifier's input pair is 60/4 um, its load 20/16 um, RE 51 um (gain near 3) and RC 140 um, which lifts bal so that the booster's pair stays saturated. The booster's pair is 24/3 um and its loads 8/4 um, and CS and Cc grew to keep the phase margin. The row amplifier_offset gives -6.7 to +4.5 mV at worst with the core extracted (ss_hot and ss_cold) and left the pending list, and output_error is -0.61 to +0.46 %. The design notes give the steps.
+     - Fixed. The error amplifier's input pair is 60/4 um, its load 20/16 um, RE 51 um (gain near 3) and RC 140 um, which lifts bal so that the booster's pair stays saturated. The booster's pair is 24/3 um and its loads 8/4 um, and CS and Cc grew to keep the phase margin. In `signoff run signoff/hogtide.toml` at 34bb786, with the core extracted, the row amplifier_offset gives -6.7 to +4.5 mV at worst (ss_hot and ss_cold) and left the pending list, and output_error is -0.61 to +0.46 %. The design notes give the steps.
      - output_error and amplifier_offset, 30 samples at every corner
    * - M3
      - At ss_hot the first model missed the transistors' rejection by 6.3 dB at no load. The error amplifier's output moves with vin (2.9 mV/V at 100 kHz at ss_hot), which the model left out. The same feed sets the flat -54 dB rejection below 10 kHz at ss_hot.
@@ -170,7 +170,7 @@ With the model, the error budget and the drawn schematics in place, the whole ci
    * - M5
      - At ss_hot, 1.5 V, 10 mA the error amplifier's tail XMT has 0.192 V across it against a saturation voltage of 0.216 V (gm/gds 7.5, about 560 at ss_cold), because the 20/3 um pair runs in strong inversion. This is the supply feed of M3 and the flat -54 dB below 10 kHz at ss_hot.
      - risks psr_100k at hot
-     - Fixed with M2. The drawn error amplifier has a 60/4 um pair, and in a schematic op run at ss_hot, 1.5 V, 10 mA the tail keeps 0.30 V against 0.22 V for saturation. With the core extracted psr_100k at ss_hot is -43.2 dB at worst, against -36.4 dB before.
+     - Fixed with M2. The drawn error amplifier has a 60/4 um pair, and in a schematic op run at ss_hot, 1.5 V, 10 mA the tail keeps 0.30 V against 0.22 V for saturation. In the same signoff run, with the core extracted, psr_100k at ss_hot is -43.2 dB at worst, against -36.4 dB before.
      - psr_100k at ss_hot
    * - M6
      - The row amplifier_offset had been made a stretch row when its planned share was missed, which gates nothing.

@@ -52,7 +52,7 @@ The picture is made by `make layout_png` from the GDS. `signoff run signoff/hogt
 | Metal1 to Metal5 wider than 10 um, smallest space over a run above 10 um | no such metal | 1.8 um | 0.6 um or more |
 | TopMetal2 wider than 5 um, smallest space over a run above 50 um | no such metal | no such metal | 5 um or more |
 
-These figures are from `make rules` at the commit that adds this table. A class with no pair of shapes in it prints no space, and the script says so.
+These figures are from `make rules` at the commit that merges the redrawn core (34bb786). A class with no pair of shapes in it prints no space, and the script says so.
 
 ## Model
 
