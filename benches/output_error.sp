@@ -28,15 +28,16 @@ set num_threads=1
 optran 0 1 1 0 10u 0
 
 * START-UP
-* en rises at 1 us, and ss_cold settles by about 28 us. The short run keeps 30 samples at three corners quick.
-tran 20n 32u
+* en rises at 1 us. The output is within 0.1 % by about 28 us at ss_cold, but its last millivolt takes up to
+* about 55 us there, as the soft-start ramp rises on past vref, so the window sits at the end of 60 us.
+tran 20n 60u
 
 * FIGURES
 let time_end = time[length(time) - 1]
-if time_end < 31.99u
-  echo "output_error: the transient stopped at $&time_end s, before the window 30 to 32 us"
+if time_end < 59.99u
+  echo "output_error: the transient stopped at $&time_end s, before the window 58 to 60 us"
 else
-  meas tran vout_v avg v(vout) from=30u to=32u
+  meas tran vout_v avg v(vout) from=58u to=60u
   let error = 100*(vout_v - 1.2)/1.2
   echo "vout_error_pct = $&error"
 end

@@ -182,16 +182,54 @@ test quiescent-no-current {an unsaved supply current prints no iq_ua} -body {
 test output-error-known {an average of 1.188 V reads -1 %} -body {
     close_to [dict get [figures $cases/measure_output_error.sp] vout_error_pct] -1 0.005
 } -result 1
-test output-error-early-stop {a transient that stops at 28 us prints no figure} -body {
-    set path [variant output_error {"tran 20n 32u" "tran 20n 28u"}]
+test output-error-early-stop {a transient that stops at 56 us prints no figure} -body {
+    set path [variant output_error {"tran 20n 60u" "tran 20n 56u"}]
     printed [figures $path] vout_error_pct
+} -cleanup { file delete -force $path } -result {}
+
+# AMPLIFIER OFFSET
+set offset_vfb "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.400498 58.99u 0.400498 59.01u 0.400502)"
+
+test offset-known {vfb 0.5 mV above vref reads 1.5 mV at vout} -body {
+    set result [figures $cases/measure_amplifier_offset.sp]
+    list [close_to [dict get $result offset_input_mv] 0.5 0.001] [close_to [dict get $result offset_vout_mv] 1.5 0.003]
+} -result {1 1}
+test offset-below {vfb 0.5 mV below vref reads -1.5 mV at vout} -body {
+    set path [variant amplifier_offset [list $offset_vfb \
+        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.399502 58.99u 0.399502 59.01u 0.399498)"]]
+    close_to [dict get [figures $path] offset_vout_mv] -1.5 0.003
+} -cleanup { file delete -force $path } -result 1
+test offset-drift {vfb that moves by 20 uV from 50 to 60 us gives 999} -body {
+    set path [variant amplifier_offset [list $offset_vfb \
+        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.40048 58.99u 0.40048 59.01u 0.40052)"]]
+    dict get [figures $path] offset_vout_mv
+} -cleanup { file delete -force $path } -result 999
+test offset-dead {an output held at 0 V gives 999} -body {
+    set path [variant amplifier_offset {"voutput vout 0 pwl(0 0 20u 1.2)" "voutput vout 0 0"}]
+    dict get [figures $path] offset_vout_mv
+} -cleanup { file delete -force $path } -result 999
+test offset-high {an output at 1.25 V gives 999} -body {
+    set path [variant amplifier_offset {"voutput vout 0 pwl(0 0 20u 1.2)" "voutput vout 0 1.25"}]
+    dict get [figures $path] offset_vout_mv
+} -cleanup { file delete -force $path } -result 999
+test offset-no-bias {degen at 0.02 V, below half, gives 999} -body {
+    set path [variant amplifier_offset {"vnode_degen xdut.xbias.degen 0 0.09" "vnode_degen xdut.xbias.degen 0 0.02"}]
+    dict get [figures $path] offset_vout_mv
+} -cleanup { file delete -force $path } -result 999
+test offset-early-stop {a transient that stops at 56 us prints no figure} -body {
+    set path [variant amplifier_offset {"tran 20n 60u" "tran 20n 56u"}]
+    printed [figures $path] {offset_input_mv offset_vout_mv}
+} -cleanup { file delete -force $path } -result {}
+test offset-no-vfb {an unsaved vfb prints no figure} -body {
+    set path [variant amplifier_offset {".save v(vout) v(vref) v(xdut.vfb) v(xdut.xbias.degen)" ".save v(vout) v(vref) v(xdut.xbias.degen)"}]
+    printed [figures $path] {offset_input_mv offset_vout_mv}
 } -cleanup { file delete -force $path } -result {}
 
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
