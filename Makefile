@@ -16,7 +16,7 @@ layout_png: layout
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/layout/error_amp.gds build/layout/booster.gds
 
-sim: netlists
+sim: netlists layout
 	tclsh scripts/sim.tcl
 
 crossings: netlists layout

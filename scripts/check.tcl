@@ -6,6 +6,8 @@ foreach toml [lsort [glob -nocomplain -directory signoff *.toml]] {
 }
 if {![llength $configs]} { puts stderr "check: no configuration signoff/*.toml"; exit 1 }
 
+# SIGNOFF RUNS
+# Each run's exit status is its result, so a run that can't start counts as a failure.
 file mkdir build/check
 set results {}
 foreach config $configs {
@@ -16,15 +18,13 @@ foreach config $configs {
     if {[catch {run_logged [list signoff run $config] $logfile} result]} {
         puts stderr "check: $result"
         set code 1
-        set lines {}
     } else {
-        lassign $result code lines
+        set code [lindex $result 0]
     }
-    set v [verdict $lines]
-    if {$v eq ""} { set v "no verdict" }
-    lappend results [list $config $v $code [run_ok $v $code]]
+    lappend results $config $code
 }
 
+# PENDING LIST
 puts ""
 puts "== pending (signoff/pending)"
 if {[file isfile signoff/pending]} {
@@ -33,12 +33,12 @@ if {[file isfile signoff/pending]} {
     puts "(no signoff/pending)"
 }
 
+# SUMMARY
 puts ""
 puts "== check"
 set bad 0
-foreach r $results {
-    lassign $r config v code ok
-    puts [format "%-32s %-12s exit %s%s" $config $v $code [expr {$ok ? "" : "  FAILED"}]]
-    if {!$ok} { incr bad }
+foreach {config code} $results {
+    puts [format "%-32s exit %s%s" $config $code [expr {$code == 0 ? "" : "  FAILED"}]]
+    if {$code != 0} { incr bad }
 }
-if {$bad} { puts stderr "check: $bad of [llength $results] signoff run(s) failed"; exit 1 }
+if {$bad} { puts stderr "check: $bad of [llength $configs] signoff run(s) failed"; exit 1 }

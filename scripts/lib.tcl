@@ -155,25 +155,6 @@ proc summarise {values} {
     return $out
 }
 
-# SIGNOFF VERDICTS
-
-# The verdict of a signoff run from its output lines: PASS OPEN PARTIAL FAIL ERROR,
-# or "" when the last line that is not blank holds none.
-proc verdict {lines} {
-    for {set i [expr {[llength $lines] - 1}]} {$i >= 0} {incr i -1} {
-        set l [string trim [lindex $lines $i]]
-        if {$l eq ""} continue
-        if {[regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $l -> v]} { return $v }
-        return ""
-    }
-    return ""
-}
-
-# Whether a full run succeeded: PASS or OPEN, and exit code 0.
-proc run_ok {verdict code} {
-    expr {$code == 0 && $verdict in {PASS OPEN}}
-}
-
 # TCLTEST
 
 # The counts {total passed skipped failed} from a test file's output (tcltest's

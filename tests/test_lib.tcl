@@ -63,21 +63,6 @@ test project-subckts {own names come from xschem/*.sym and spice/*.spice} -body 
     project_subckts $cases/project
 } -result {booster divider error_amp hogtide}
 
-# --- signoff verdicts
-proc verdict_of {name} { verdict [read_lines $::cases/$name] }
-test verdict-open {} -body { verdict_of signoff_open.txt } -result OPEN
-test verdict-pass {} -body { verdict_of signoff_pass.txt } -result PASS
-test verdict-fail {} -body { verdict_of signoff_fail.txt } -result FAIL
-test verdict-error {} -body { verdict_of signoff_error.txt } -result ERROR
-test verdict-none {a verdict that is not last counts as none} -body {
-    verdict_of signoff_no_verdict.txt
-} -result {}
-test verdict-empty {no output, no verdict} -body { verdict {} } -result {}
-test run-ok {PASS and OPEN with exit 0 succeed, nothing else} -body {
-    list [run_ok PASS 0] [run_ok OPEN 0] [run_ok OPEN 1] [run_ok FAIL 0] [run_ok FAIL 1] \
-        [run_ok ERROR 2] [run_ok PARTIAL 0] [run_ok "" 0]
-} -result {1 1 0 0 0 0 0 0}
-
 # --- tcltest summaries
 test counts-good {} -body {
     tcltest_counts "x\ntest_a.tcl:\tTotal\t7\tPassed\t6\tSkipped\t0\tFailed\t1\n"

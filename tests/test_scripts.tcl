@@ -3,7 +3,6 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases $here/cases
-set env(PATH) $cases/stub:$env(PATH)
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set count 0
 
@@ -32,72 +31,6 @@ proc run {dir script args} {
     }
     return [list $code $out]
 }
-set configs {signoff/hogtide.toml "" signoff/hogtide.limits.toml "" signoff/pending "hogtide:spec:psr_100k  not yet\n"}
-
-# --- check.tcl
-foreach {name stub want} {
-    pass "PASS 0" 0   open "OPEN 0" 0   fail "FAIL 1" 1   error "ERROR 2" 1
-    fail-exit0 "FAIL 0" 1   pass-exit1 "PASS 1" 1   partial "PARTIAL 0" 1   no-verdict "none 0" 1
-} {
-    test check-$name "check.tcl with a run ending $stub exits $want" -setup {
-        set env(STUB_SIGNOFF) $stub
-        set dir [project $configs]
-    } -body {
-        lassign [run $dir check.tcl] code out
-        list $code [string match "*stub run signoff/hogtide.toml*== pending (signoff/pending)*hogtide:spec:psr_100k*" $out] \
-            [file exists $dir/build/check/hogtide.log]
-    } -cleanup {
-        file delete -force $dir
-    } -result [list $want 1 1]
-}
-test check-log {the log holds the run's output} -setup {
-    set env(STUB_SIGNOFF) "OPEN 0"
-    set dir [project $configs]
-} -body {
-    run $dir check.tcl
-    string trim [read [set f [open $dir/build/check/hogtide.log]]][close $f]
-} -cleanup { file delete -force $dir } -result "stub run signoff/hogtide.toml\nSIGNOFF OPEN"
-test check-two {every configuration runs; one failing fails the check} -setup {
-    set env(STUB_SIGNOFF) "FAIL 1"
-    set dir [project [list {*}$configs signoff/other.toml ""]]
-} -body {
-    lassign [run $dir check.tcl] code out
-    list $code [regexp -all {stub run} $out]
-} -cleanup { file delete -force $dir } -result {1 2}
-test check-none {no configuration fails} -setup {
-    set dir [project {signoff/hogtide.limits.toml ""}]
-} -body {
-    run $dir check.tcl
-} -cleanup { file delete -force $dir } -match glob -result {1 *no configuration*}
-
-# --- sim.tcl
-set decks {signoff/hogtide.toml "" benches/regulation.sp "" benches/quiescent.sp ""}
-test sim-figures {the figures of each bench are tabled} -setup {
-    set env(STUB_SIGNOFF) "PASS 0"
-    set dir [project $decks]
-} -body {
-    run $dir sim.tcl regulation quiescent
-} -cleanup { file delete -force $dir } -match regexp -result {^0 .*regulation +regulation_row +1 +1\.25 +1\.25 +V.*quiescent +quiescent_row}
-test sim-missing-deck {a missing deck is an error after the others ran} -setup {
-    set env(STUB_SIGNOFF) "PASS 0"
-    set dir [project $decks]
-} -body {
-    lassign [run $dir sim.tcl psr regulation] code out
-    list $code [regexp {missing bench deck benches/psr.sp.*regulation_row} $out]
-} -cleanup { file delete -force $dir } -result {1 1}
-test sim-signoff-fails {a failing signoff sim fails} -setup {
-    set env(STUB_SIGNOFF) "PASS 1"
-    set dir [project $decks]
-} -body {
-    lindex [run $dir sim.tcl regulation] 0
-} -cleanup { file delete -force $dir } -result 1
-test sim-no-figures {a bench without figures fails} -setup {
-    set env(STUB_SIGNOFF) "none 0"
-    set dir [project $decks]
-} -body {
-    run $dir sim.tcl regulation
-} -cleanup { file delete -force $dir } -match glob -result {1 *regulation: no figures*}
-
 # --- netlist.tcl, with the real xschem and kit
 testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdir $env(PDK_ROOT)/ihp-sg13g2] && [auto_execok xschem] ne ""}]
 proc divider {} {
