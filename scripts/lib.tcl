@@ -155,6 +155,67 @@ proc summarise {values} {
     return $out
 }
 
+# NOISE BREAKDOWN
+
+# The output noise power of each device (V^2 over the sweep) from the noise bench's
+# noise_breakdown.txt, ngspice's summary of the integrated noise of every source, as
+# {device power ...} with the largest first. A device is named by its instance path
+# below xdut (xerror.xmi1), or by its own name outside it.
+# The per-device totals are skipped, since those of the kit's compiled models are not the
+# output's, and the sources' powers must add up to the total within 1 %.
+proc noise_breakdown {path} {
+    set values [dict create]
+    set total ""
+    set n 0
+    foreach line [read_lines $path] {
+        incr n
+        if {![string match onoise_total* $line]} continue
+        if {![regexp {^onoise_total(?:_(.*\S))?\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path:$n: unreadable line: $line"
+        }
+        # a model may name two sources alike, so their powers add
+        if {$name eq ""} {
+            set total $value
+        } else {
+            if {![dict exists $values $name]} { dict set values $name 0.0 }
+            dict set values $name [expr {[dict get $values $name] + $value * $value}]
+        }
+    }
+    if {$total eq ""} { error "$path: no onoise_total line" }
+
+    # a name that is a prefix of another, up to an underscore, is that device's total
+    set owner [dict create]
+    dict for {name value} $values {
+        set at [string length $name]
+        while {[set at [string last _ $name [expr {$at - 1}]]] > 0} {
+            set prefix [string range $name 0 [expr {$at - 1}]]
+            if {[dict exists $values $prefix]} {
+                dict set owner $name $prefix
+                break
+            }
+        }
+    }
+    set totals [lsort -unique [dict values $owner]]
+
+    set power [dict create]
+    set sum 0.0
+    dict for {name value} $values {
+        if {$name in $totals} continue
+        set device [expr {[dict exists $owner $name] ? [dict get $owner $name] : $name}]
+        regexp {^\w\.xdut\.(.+)\.[^.]+$} $device -> device
+        if {![dict exists $power $device]} { dict set power $device 0.0 }
+        dict set power $device [expr {[dict get $power $device] + $value}]
+        set sum [expr {$sum + $value}]
+    }
+    set expected [expr {$total * $total}]
+    if {$expected <= 0 || abs($sum - $expected) > 0.01 * $expected} {
+        error "$path: the sources add up to [format %.4g [expr {sqrt($sum)}]] V, the total is $total V"
+    }
+    set pairs {}
+    dict for {device value} $power { lappend pairs [list $device $value] }
+    return [concat {*}[lsort -real -decreasing -index 1 $pairs]]
+}
+
 # TCLTEST
 
 # The counts {total passed skipped failed} from a test file's output (tcltest's

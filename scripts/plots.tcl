@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] lib.tcl]
+
 set config signoff/hogtide.toml
 set run_root build/plots
 set plot_dir doc/plots
@@ -11,10 +13,11 @@ set view "extracted core"
 proc fail {msg} { puts stderr "plots: $msg"; exit 1 }
 
 # Runs one bench through signoff sim into build/plots/NAME; returns its $count run folders.
-proc run_bench {name bench corner settings count} {
+# $options go to signoff sim as they are.
+proc run_bench {name bench corner settings count {options {}}} {
     global config run_root cores
     set out $run_root/$name
-    set command [list signoff sim $config $bench --corner $corner --out $out -j $cores]
+    set command [list signoff sim $config $bench --corner $corner --out $out -j $cores {*}$options]
     foreach setting $settings { lappend command --at $setting }
     puts "== $command"
     flush stdout
@@ -200,3 +203,53 @@ gnuplot_png startup_tt "$common
     set ylabel 'voltage (V)'
     set key bottom right
     plot [join $curves ", "], $en_curve"
+
+# OUTPUT NOISE
+set folders [by_load [run_bench noise_tt noise tt [list vdd=$tt_vdd iload=0,0.001,0.01 temp=$tt_temp] 3]]
+set curves {}
+foreach folder $folders colour [lrange $colours 0 [expr {[llength $folders] - 1}]] {
+    set load [load_text [dict get [run_conditions $folder] load]]
+    lappend curves "'[run_data $folder noise.txt]' using 1:(\$2*1e9) with lines lw 2 lc rgb '$colour' title '$load'"
+}
+gnuplot_png noise_tt "$common
+    set title 'Output noise density, tt, $tt_vdd V in, $tt_temp C, $view' noenhanced
+    set logscale xy
+    set xrange \[10:1e7\]
+    set format x '10^{%T}'
+    set xlabel 'frequency (Hz)'
+    set ylabel 'noise density (nV/rtHz)'
+    set key top right
+    plot [join $curves ", "]"
+
+# noise contributors at 1 mA
+# The extracted run gives each block's share. A schematic run names the devices as drawn, where the
+# extracted core splits them into fingers.
+set blocks {xerror error_amp xbooster booster xbias bias xpass pass_device xdivider divider xcap output_cap}
+set one_ma [lindex $folders 1]
+if {[dict get [run_conditions $one_ma] load] != 0.001} { fail "noise: the middle run is not at 1 mA" }
+if {[catch {noise_breakdown [run_data $one_ma noise_breakdown.txt]} breakdown]} { fail "noise: $breakdown" }
+set total 0.0
+set share [dict create]
+foreach {device power} $breakdown {
+    set block [lindex [split $device .] 0]
+    if {[dict exists $blocks $block]} { set block [dict get $blocks $block] }
+    if {![dict exists $share $block]} { dict set share $block 0.0 }
+    dict set share $block [expr {[dict get $share $block] + $power}]
+    set total [expr {$total + $power}]
+}
+puts ""
+puts "Output noise from 10 Hz to 100 kHz by block, tt, $tt_vdd V in, $tt_temp C, 1 mA, $view:\
+    [format %.1f [expr {1e6 * sqrt($total)}]] uVrms"
+foreach {block power} [concat {*}[lsort -real -decreasing -index 1 [lmap {k v} $share {list $k $v}]]] {
+    puts [format "  %-12s %6.1f uVrms %5.1f %%" $block [expr {1e6 * sqrt($power)}] [expr {100 * $power / $total}]]
+}
+
+set schematic [run_bench noise_tt_schematic noise tt [list vdd=$tt_vdd iload=0.001 temp=$tt_temp] 1 --schematic]
+if {[catch {noise_breakdown [run_data [lindex $schematic 0] noise_breakdown.txt]} breakdown]} { fail "noise: $breakdown" }
+set total 0.0
+foreach {device power} $breakdown { set total [expr {$total + $power}] }
+puts ""
+puts "Largest contributors, tt, $tt_vdd V in, $tt_temp C, 1 mA, schematic: [format %.1f [expr {1e6 * sqrt($total)}]] uVrms"
+foreach {device power} [lrange $breakdown 0 23] {
+    puts [format "  %-16s %6.1f uVrms %5.1f %%" $device [expr {1e6 * sqrt($power)}] [expr {100 * $power / $total}]]
+}

@@ -63,6 +63,38 @@ test project-subckts {own names come from xschem/*.sym and spice/*.spice} -body 
     project_subckts $cases/project
 } -result {booster divider error_amp hogtide}
 
+# --- noise breakdown
+# A copy of the known breakdown with each {old new} line replaced, in the temporary folder.
+proc breakdown_variant {changes} {
+    set text [string map $changes [read [set f [open $::cases/noise_breakdown_good.txt]]][close $f]]
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] breakdown-test-[pid].txt]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+test breakdown-good {sources add by device, the largest first, and the devices' own totals are skipped} -body {
+    noise_breakdown $cases/noise_breakdown_good.txt
+} -result {xdivider.xrb2 1.6e-11 xerror.xmi1 9e-12 rload 0.0}
+test breakdown-other-order {the larger device listed second still comes first} -body {
+    set path [breakdown_variant {"body thermal noise = 4.0e-06" "body thermal noise = 1.0e-06"
+        "pmos_igig = 1.0e-06" "pmos_igig = 4.0e-06"}]
+    lmap {device power} [noise_breakdown $path] { list $device [format %.3g $power] }
+} -cleanup { file delete -force $path } -result {{xerror.xmi1 2.4e-11} {xdivider.xrb2 1e-12} {rload 0}}
+test breakdown-short {sources that fall short of the total fail} -body {
+    set path [breakdown_variant {"onoise_total = 5.0e-06" "onoise_total = 6.0e-06"}]
+    noise_breakdown $path
+} -cleanup { file delete -force $path } -returnCodes error -match glob -result {*the sources add up to 5e-06 V, the total is 6.0e-06 V}
+test breakdown-garbled {an unreadable value fails} -body {
+    set path [breakdown_variant {"pmos_idid = 2.0e-06" "pmos_idid = nan(ind)"}]
+    noise_breakdown $path
+} -cleanup { file delete -force $path } -returnCodes error -match glob -result {*:7: unreadable line:*}
+test breakdown-no-total {a summary without the total fails} -body {
+    set path [breakdown_variant {"onoise_total = 5.0e-06" ""}]
+    noise_breakdown $path
+} -cleanup { file delete -force $path } -returnCodes error -match glob -result {*no onoise_total line}
+test breakdown-missing {a missing file fails} -body {
+    noise_breakdown $cases/no_such_breakdown.txt
+} -returnCodes error -match glob -result {*no_such_breakdown.txt: no such file}
+
 # --- tcltest summaries
 test counts-good {} -body {
     tcltest_counts "x\ntest_a.tcl:\tTotal\t7\tPassed\t6\tSkipped\t0\tFailed\t1\n"

@@ -225,11 +225,46 @@ test offset-no-vfb {an unsaved vfb prints no figure} -body {
     printed [figures $path] {offset_input_mv offset_vout_mv}
 } -cleanup { file delete -force $path } -result {}
 
+# NOISE
+# The deck writes noise.txt where it runs, so each test runs in a scratch folder.
+proc noise_figures {path} {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] noise-test-[pid]]
+    file mkdir $scratch
+    set here [pwd]
+    cd $scratch
+    set code [catch {figures $path} result]
+    cd $here
+    file delete -force $scratch
+    if {$code} { error $result }
+    return $result
+}
+
+test noise-known {a 1 Mohm source behind a 100 kHz pole reads 18.04 uVrms and 45.51 nV/rtHz} -body {
+    set result [noise_figures $cases/measure_noise.sp]
+    list [close_to [dict get $result output_noise_uvrms] 18.04 0.05] [close_to [dict get $result density_100k_nv] 45.51 0.1]
+} -result {1 1}
+test noise-silent-divider {a divider that makes no noise gives 999} -body {
+    set path [variant noise {"let divider_density = 23n" "let divider_density = 0"}]
+    dict get [noise_figures $path] output_noise_uvrms
+} -cleanup { file delete -force $path } -result 999
+test noise-other-sweep {a sweep of 10 points a decade has no index 80 and gives 999} -body {
+    set path [variant noise {"noise v(vout) vsupply dec 20 10 100k 1" "noise v(vout) vsupply dec 10 10 100k 1"}]
+    dict get [noise_figures $path] output_noise_uvrms
+} -cleanup { file delete -force $path } -result 999
+test noise-short-sweep {a sweep that ends at 50 kHz gives 999} -body {
+    set path [variant noise {"noise v(vout) vsupply dec 20 10 100k 1" "noise v(vout) vsupply dec 20 10 50k 1"}]
+    dict get [noise_figures $path] output_noise_uvrms
+} -cleanup { file delete -force $path } -result 999
+test noise-no-operating-point {a failed operating point gives 999} -body {
+    set path [variant noise {"let op_good = 1" "let op_good = 0"}]
+    dict get [noise_figures $path] output_noise_uvrms
+} -cleanup { file delete -force $path } -result 999
+
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
