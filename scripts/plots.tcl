@@ -204,6 +204,62 @@ gnuplot_png startup_tt "$common
     set key bottom right
     plot [join $curves ", "], $en_curve"
 
+# ERROR BUDGET
+# Each term's samples at each corner, and their mean and three sigma, in mV at vout.
+set terms {
+    amplifier_offset offset_vout_mv 1 "amplifier offset"
+    divider_ratio divider_error_mv 1 "divider ratio"
+    output_error vout_error_pct 12 "whole regulator"
+}
+set samples 30
+set budget_dir $run_root/error_budget
+file mkdir $budget_dir
+set curves {}
+set step 0
+foreach {bench figure scale title} $terms colour [lrange $colours 0 [expr {[llength $terms] / 4 - 1}]] {
+    set folders [run_bench $bench $bench [join $corners ,] {} [expr {$samples * [llength $corners]}] [list --samples $samples]]
+    set points [open $budget_dir/$bench.points w]
+    set bands [open $budget_dir/$bench.bands w]
+    set offset [expr {0.2 * ($step - 1)}]
+    foreach corner $corners position [lsearch -all $corners *] {
+        set values {}
+        foreach folder $folders {
+            if {![string match ${corner}_* [file tail $folder]]} continue
+            set log [run_data $folder run.log]
+            set value ""
+            foreach line [read_lines $log] {
+                regexp "^$figure = (\\S+)\$" $line -> value
+            }
+            if {![string is double -strict $value] || $value >= 999} { fail "$folder: no $figure" }
+            set value [expr {$value * $scale}]
+            lappend values $value
+            puts $points "[expr {$position + $offset}] $value"
+        }
+        if {[llength $values] != $samples} { fail "$bench: [llength $values] samples at $corner, not $samples" }
+        set mean [expr {[tcl::mathop::+ {*}$values] / $samples}]
+        set square 0.0
+        foreach value $values { set square [expr {$square + ($value - $mean) ** 2}] }
+        set sigma [expr {sqrt($square / ($samples - 1))}]
+        puts $bands "[expr {$position + $offset}] $mean [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]"
+        puts [format "error budget: %-17s %-8s mean %6.2f mV, sigma %5.2f mV, band %6.2f to %+6.2f mV" \
+            $title $corner $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
+    }
+    close $points
+    close $bands
+    lappend curves "'$budget_dir/$bench.points' using 1:2 with points pt 7 ps 0.4 lc rgb '$colour' notitle"
+    lappend curves "'$budget_dir/$bench.bands' using 1:2:3:4 with yerrorbars pt 5 ps 1 lw 2 lc rgb '$colour' title '$title'"
+    incr step
+}
+set labels [join [lmap corner $corners position [lsearch -all $corners *] {format {"%s" %d} $corner $position}] ", "]
+gnuplot_png error_budget "$common
+    set title 'Error budget, mean and three sigma of $samples samples, $view' noenhanced
+    set xrange \[-0.6:[expr {[llength $corners] - 0.4}]\]
+    set xtics ($labels) noenhanced
+    set yrange \[-12:12\]
+    set ylabel 'error at vout (mV)'
+    set key below horizontal
+    plot [join $curves ", "], 10.8 with lines lc rgb 'black' dt 2 title 'amplifier offset limit', -10.8 with lines lc rgb 'black' dt 2 notitle"
+
 # OUTPUT NOISE
 set folders [by_load [run_bench noise_tt noise tt [list vdd=$tt_vdd iload=0,0.001,0.01 temp=$tt_temp] 3]]
 set curves {}
