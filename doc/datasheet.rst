@@ -58,7 +58,7 @@ The corners of the specification are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, re
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one `signoff run signoff/hogtide.toml` at the commit that merges the redrawn core (34bb786), on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
+All figures in this table come from one `signoff run signoff/hogtide.toml` at 053cb02, the commit that adds the noise bench, on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +160,18 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at th
      - 0.000 %
      - 0.002 %
      - 5 %
+   * - Output noise, 10 Hz to 100 kHz
+     - 0, 1 and 10 mA, corner's input, -20 and 85 C
+     - 43.8 uVrms
+     - 53.3 to 60.2 uVrms
+     - 71.6 uVrms
+     - 80 uVrms (project row)
+   * - Output noise density at 100 kHz
+     - 0, 1 and 10 mA, corner's input, -20 and 85 C
+     - 146 nV/rtHz
+     - 184 to 206 nV/rtHz
+     - 250 nV/rtHz
+     - none
    * - Input current with en low
      - no load, op with en low
      - 0.0002 nA
@@ -173,7 +185,7 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at th
      - 1.45 dB
      - 3 dB
 
-The worst rejection is at ss_cold's passives with 10 mA at 85 C, then at ss_hot with no load. The lowest phase margins are at ff_hot, 2.0 V, 85 C with no load, where the loop crosses over highest, and the margin at the pass gate with no load is 49 to 57 degrees at every corner. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
+The worst rejection is at ss_cold's passives with 10 mA at 85 C, then at ss_hot with no load. The output noise leaves out the reference's own noise, which the Output noise section below explains, and is largest at ss_cold and 85 C. The lowest phase margins are at ff_hot, 2.0 V, 85 C with no load, where the loop crosses over highest, and the margin at the pass gate with no load is 49 to 57 degrees at every corner. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
 
 The model's figure is the largest disagreement over the four loads at each corner: 0.78 dB at tt, 1.45 dB at ss_cold, 0.36 dB at ff_hot and 0.43 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
 
@@ -182,7 +194,7 @@ Error budget
 
 The output error before trim is the output_error row, the mean and three sigma of vout under mismatch at 1 mA at every corner, with a limit of 3 % (36 mV). We split it into three terms, each from its own bench, and set their sum against the whole regulator.
 
-- Amplifier offset. The amplifier_offset bench holds vout at 1.2 V with a source and drives vfb. It finds the vfb at which the pass device carries 1 mA plus the divider's current (17.7 to 37.6 uA over the corners), by a DC sweep of vfb in steps of 0.2 mV and then of 1 uV. The offset at vfb, times the divider's ratio of 3, is the term at vout. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here. With the loop open, its first operating point and the ends of its coarse sweep sit at the rails, and signoff notes that some of them converged only by ngspice's transient fallback (design notes, Open-loop operating point of the offset bench).
+- Amplifier offset. The amplifier_offset bench runs the whole regulator from en at 1 mA and 1.5 V in, with mismatch on every device, and reads v(vfb) - v(vref) from 58 to 60 us, once the soft start has let go. In closed loop that difference is the loop's input-referred offset, and times the divider's ratio of 3 it is the term at vout. The divider's own mismatch does not enter it. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here. It replaced an open-loop bench that held vout and swept vfb, and agrees with it within 0.011 mV sample by sample at tt (design notes, Open-loop operating point of the offset bench).
 - Divider ratio. The divider_ratio bench holds vout at 1.2 V, loads vfb with the error amplifier and its bias, and prints vref times the ratio less 3.
 - Load regulation. The load_reg bench prints the change of vout from no load to 1 mA, beside its 0.1 to 10 mA figure. It runs at 1.5 V and at -20 and 85 C at each corner, with no mismatch.
 
@@ -202,7 +214,7 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - ss_hot
      - Planned budget
    * - Amplifier offset
-     - amplifier_offset, 30 samples at each corner
+     - amplifier_offset, 30 samples at each corner, 1.5 V in
      - -5.4 to +4.5
      - -5.1 to +4.5
      - -6.2 to +4.3
@@ -226,13 +238,13 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - quadrature of the random terms, load term added
      - -6.4 to +6.5
      - -6.1 to +6.5
-     - -7.1 to +6.2
+     - -7.2 to +6.3
      - -7.6 to +6.0
      - 17
    * - Whole regulator, output_error
      - output_error, 30 samples at each corner
      - -6.0 to +5.5
-     - -6.1 to +5.4
+     - -5.7 to +5.6
      - -6.8 to +5.3
      - -7.3 to +5.1
      - 36, the limit
@@ -248,13 +260,13 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - ss_hot
    * - Amplifier offset, mean
      - -0.45
-     - -0.29
+     - -0.30
      - -0.95
      - -1.32
    * - Amplifier offset, sigma
-     - 1.63
+     - 1.64
      - 1.59
-     - 1.74
+     - 1.75
      - 1.79
    * - Divider ratio, mean
      - 0.50
@@ -267,27 +279,112 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 1.39
      - 1.39
    * - Whole regulator, mean
-     - -0.25
-     - -0.32
+     - -0.24
+     - -0.09
      - -0.74
-     - -1.12
+     - -1.11
    * - Whole regulator, sigma
      - 1.92
-     - 1.92
+     - 1.88
      - 2.02
-     - 2.06
+     - 2.07
 
 All figures in these two tables come from the signoff run of the electrical characteristics. The whole regulator's row is the output_error row, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
 
+.. image:: plots/error_budget.png
+
+The same three terms drawn by `make plots`, extracted core: each sample as a dot and the mean with its three-sigma band as a bar, in mV at vout. Its runs draw the same samples as the signoff run, and the bands agree with the tables within 0.01 mV. The dashed lines are the amplifier_offset row's limit of 10.8 mV. The output_error row's limit of 36 mV lies off the scale.
+
 We read the tables as follows.
 
-- The sum of the terms lies within 1.1 mV of the whole regulator's band at every corner, and its sigma is 2.1 to 2.3 mV against 1.9 to 2.1 mV for the whole. With 30 samples a sigma is known to about 13 %, so the three runs account for the output error.
+- The sum of the terms lies within 1.0 mV of the whole regulator's band at every corner, and its sigma is 2.1 to 2.3 mV against 1.9 to 2.1 mV for the whole. With 30 samples a sigma is known to about 13 %, so the three runs account for the output error.
 - The amplifier offset is 4.0 to 6.7 mV at three sigma, inside the planned 10.8 mV at every corner. Its mean moves from -0.3 mV at ss_cold to -1.3 mV at ss_hot. By a hand estimate from the operating point, that systematic part comes mostly from the input pair's two drains, which sit far apart (x at a gate-source voltage, out at bal), so the two devices carry different currents through their output conductance.
 - The first cut missed the plan by 1.5 to 1.9 times (-22.5 to +18.8 mV at ss_hot). Its error amplifier had a gain of 1.47, which passed the booster's 4/2 um pair almost whole to vfb. The resized amplifier has a gain near 3, a 60/4 um input pair, a 20/16 um load and a 24/3 um booster pair, and bal sits higher so the booster's pair stays saturated. The design notes give the steps.
 - The divider's ratio takes 4.2 mV at three sigma, inside its 6 mV. Its ratio depends on matching alone, so its spread is the same at every corner.
 - The load-regulation term is below 0.01 mV, far inside its 4 mV.
 - The whole regulator's output error of -7.3 to +5.1 mV at worst (ss_hot) is a fifth of the 36 mV limit.
 - The plan states its total as 17 mV. Its terms as listed give 16.4 mV, the root sum of 7, 8, 2 and 6 mV plus 4 mV.
+
+Output noise
+------------
+
+The noise bench (benches/noise.sp) settles the whole regulator from en, checks that its operating point is the one the transient reached, and runs ngspice's noise analysis from vout. The output_noise row integrates it from 10 Hz to 100 kHz, at 0, 1 and 10 mA, at every corner and at -20 and 85 C, with the limit of 80 uVrms that an analog domain of this kind asks for.
+
+The figures hold the noise of the regulator's own devices only. The bench's source resistors are noiseless, the reference is an ideal source and the load is a behavioural source. The chip's reference reaches vout times the divider's ratio of 3 within the loop's bandwidth, so its noise adds in quadrature to these figures at three times its own density.
+
+.. image:: plots/noise_tt.png
+
+Output noise density from 10 Hz to 10 MHz at 0, 1 and 10 mA at tt (1.8 V, 27 C), from `make plots` at the commit of this section, extracted core. The integrated noise is 56.9 to 57.0 uVrms at the three loads. The density falls as 1/f from 2.3 uV/rtHz at 10 Hz to a floor of 156 nV/rtHz near 10 kHz, and rises to 214 nV/rtHz near 300 kHz as the loop gain falls (236 nV/rtHz at 1.3 MHz with no load). Above 2 MHz the output capacitor shunts it. Integrated from the curve at 1 mA, 14.7 uVrms lies below 1 kHz and 54.9 uVrms from 1 to 100 kHz, so the broadband floor, not the 1/f part, sets the figure.
+
+Over the signoff run of the electrical characteristics the noise is 43.8 uVrms at best (ff_hot, -20 C) and 71.6 uVrms at worst (ss_cold, 85 C, 10 mA). The load moves it by less than 1 %, and 85 C adds about 12 % to the figure at -20 C. ss_cold is the largest, with the passives at their worst case.
+
+The contributors at tt, 1.8 V, 27 C and 1 mA come from ngspice's noise summary in the same `make plots`. Its device totals are not used, since those of the kit's compiled models are not the output's (design notes, Device totals in the noise summary). We add up each device's sources, and `make plots` fails unless they sum to the integrated total within 1 %. By block, with the core extracted (56.9 uVrms):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - uVrms at vout
+     - Share of the power
+   * - error_amp
+     - 41.1
+     - 52.2 %
+   * - booster
+     - 32.0
+     - 31.6 %
+   * - bias
+     - 18.4
+     - 10.5 %
+   * - divider
+     - 13.6
+     - 5.7 %
+   * - pass_device and output_cap
+     - 0.0
+     - 0.0 %
+
+The extracted core splits each device into its fingers, so the devices are named from a run of the schematic (57.1 uVrms):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - Device
+     - Role
+     - uVrms
+     - Share
+   * - XMI1, XMI2 in error_amp
+     - input pair, each
+     - 21.4
+     - 14.1 %, 14.0 %
+   * - XRE in error_amp
+     - resistor from out to bal, which sets the gain
+     - 16.4
+     - 8.3 %
+   * - XMN3, XMN4 in error_amp
+     - mirror load, each
+     - 15.9
+     - 7.7 %
+   * - XMS1, XMS2 in booster
+     - secondary amplifier's pair, each
+     - 13.2, 13.3
+     - 5.4 %
+   * - XMPB in bias
+     - beta multiplier's PMOS
+     - 12.1
+     - 4.5 %
+   * - XMD6 in booster
+     - the gate driver's pull-down mirror
+     - 11.0
+     - 3.7 %
+   * - XRB in bias
+     - beta multiplier's resistor
+     - 8.7
+     - 2.3 %
+
+No device gives more than 14 % of the power. The stretch row of 30 uVrms asks for 3.6 times less power, which would need the floor near 10 kHz below about 85 nV/rtHz. That means the error amplifier and booster designed for noise together, not one device resized.
+
+A poly resistor that makes no noise in simulation would hide a term, so we checked the kit's rhigh. In a plain ngspice deck, run once while the bench was built and not kept, a 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz across the 1 kohm, which is the 4kTR noise of 8.07 kohm divided down by the pair. The bench prints 999 for the row if the divider's lower unit gives less than 1 nV/rtHz at vout at 1 kHz. In the signoff run it gives 31 to 36 nV/rtHz.
 
 Plots
 -----
@@ -336,16 +433,18 @@ Crossings
 
 - At ff_wcs (fast transistors, passives at their worst case), 2.0 V, -20 C, with 1 and 10 mA, the stability bench printed -99 for the margin at vfb. Its loop gain at 1 Hz is 165 and 152 dB, and the bench read the phase there as -95 and -171 degrees, past its 90 degree test for positive feedback.
 - The curves that the runs wrote cross unity once, at 0.83 and 1.05 MHz, with 75.6 and 72.1 degrees of margin, and the probe at the pass gate gives 84.6 and 85.6 degrees. The operating point and the transient from en give 1.1995 V at both loads.
-- A copy of the 10 mA deck swept from 1 mHz gives a flat 151.6 dB with a phase of -180 degrees down to 1 mHz. We read this as Tian's formula losing its sign at 150 dB and more, where its denominator is a small difference of large terms, since a loop in positive feedback at DC could not regulate. We did not prove it with another method.
+- A copy of the 10 mA deck swept from 1 mHz gives a flat 151.6 dB with a phase of -180 degrees down to 1 mHz. We first read this as Tian's formula losing its sign at 150 dB and more. That reading was wrong. The review of the signed-off circuit broke the loop another way and found the miss real (design review, case T1): at this crossing the dynamic-bias loop has a DC return ratio of -1.14 at 10 mA and -1.01 at 1 mA, so the open loop has a right-half-plane pole and the regulator holds only while the outer loop keeps its gain. It is not yet fixed.
 
 
 What was not run
 ----------------
 
 - The error amplifier's input pair, its load and the booster were not run as separate terms in signoff, so the plan's three lines for them have one figure between them. The design notes give a split from plain ngspice runs of the schematic.
-- The error-budget benches ran at each corner's own input and temperature, and at no other input or temperature.
+- The error-budget benches ran at each corner's own temperature, amplifier_offset at 1.5 V in and the others at the corner's own input, and at no other input or temperature.
 - The load-regulation term ran with no mismatch, at 1.5 V only.
 - The plots are at each corner's own temperature only. The loop gain and start-up are at tt only, and the loop gain with the probe at the pass gate is not plotted.
 - The model was compared with the transistors on rejection at 100 kHz at every corner and, in `make curves`, over frequency and on the load step at tt only. Its start-up, line steps and loads above 10 mA were not compared.
 - No mismatch was run with the core extracted in the drawn core's own configuration, and signoff runs neither antenna nor density rules.
 - The output capacitor, divider, bias and pass device are not drawn, so their parasitics are those of their schematics.
+- The noise figures leave out the reference, the supply and the load. The contributors were taken at tt, 27 C and 1 mA only, and no noise run had mismatch. The noise above 100 kHz is drawn but not integrated.
+- The open-loop offset bench that the closed-loop one replaced ran once more, at tt only, for the comparison in the design notes.

@@ -198,11 +198,34 @@ With the resized error amplifier and booster on the schematic, the model missed 
 Open-loop operating point of the offset bench
 ---------------------------------------------
 
-signoff notes that operating points of the amplifier_offset bench converged only by ngspice's transient fallback. In the run of the README's Results table this happened in 40 of its 120 runs (9 at tt, all 30 at ss_cold, 1 at ff_hot, none at ss_hot), and it was noted in the runs before the resize too.
+signoff noted that operating points of the first amplifier_offset bench converged only by ngspice's transient fallback. In the run of the resized core at 34bb786 this happened in 40 of its 120 runs (9 at tt, all 30 at ss_cold, 1 at ff_hot, none at ss_hot), and it was noted in the runs before the resize too.
 
-- Cause: the bench holds vout and drives vfb, so the loop is open with its whole DC gain. At vfb = vref and at the ends of the coarse sweep the booster and the gate sit at their rails, and at ss_cold plain Newton, gmin and source stepping all fail there. With `optran 0 1 1 0 10u 0` added to a copy of the deck for ss_cold, sample 1, the first operating point fails outright.
-- Why we keep it: the figures taken from that operating point are vref, the bias node degen and the divider's current, which do not depend on the loop's railed state. The crossing itself lies inside the fine sweep, where each point starts from the one before it in the loop's linear range, and the pass current falls monotonically through the target. The whole regulator's output_error, a closed-loop bench with the fallback off, gives a band that agrees with the sum of the offset and divider terms within the spread of 30 samples at every corner (doc/datasheet.rst, Error budget).
-- Not done: a bench that finds the offset in closed loop, which would avoid the railed state. The note stays in signoff's output.
+- Cause: that bench held vout and drove vfb, so the loop was open with its whole DC gain. At vfb = vref and at the ends of the coarse sweep the booster and the gate sat at their rails, and at ss_cold plain Newton, gmin and source stepping all failed there. With `optran 0 1 1 0 10u 0` added to a copy of the deck for ss_cold, sample 1, the first operating point failed outright. Two DC sweeps of the railed loop also made it the slowest bench of the run.
+- Fix: closed. The bench now runs the whole regulator from en at 1 mA and 1.5 V in, with mismatch on every device, and reads the offset as v(vfb) - v(vref) times 3 once the loop has settled. In closed loop that difference is the loop's input-referred offset, and the divider's own mismatch does not enter it. The transient fallback is off, as in every closed-loop bench.
+- The two benches agree. At tt we ran both on the same 30 samples at 1.5 V in. The first five blocks meet their devices in the same order in both decks (bias, error amplifier, booster, pass device, divider), so each sample draws the same mismatch. The figures below are in mV at vout. The old bench ran once outside CI from a clone of 80c20c4 (`signoff sim signoff/hogtide.toml amplifier_offset --corner tt --samples 30`, at the corner's 1.8 V and again with `--at vdd=1.5`), and the new one in `signoff sim` of the bench at tt, ss_cold, ff_hot and ss_hot with 30 samples, core extracted in both.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 15 15 30
+
+     * - Bench
+       - Mean
+       - Sigma
+       - Mean less and plus three sigma
+     * - open loop, 1.8 V in (the row as it ran before)
+       - -0.452
+       - 1.634
+       - -5.35 to +4.45
+     * - open loop, 1.5 V in
+       - -0.447
+       - 1.644
+       - -5.38 to +4.49
+     * - closed loop, 1.5 V in
+       - -0.451
+       - 1.644
+       - -5.38 to +4.48
+
+  Sample by sample, the closed loop reads within 0.011 mV of the open loop at 1.5 V, and 0.004 mV lower on average. Thirty samples resolve a mean to about 0.3 mV (sigma over the root of 30) and a sigma to about 13 %, so the two benches agree far inside what the samples can tell apart.
 
 Margin unread at a crossing
 ---------------------------
@@ -220,3 +243,18 @@ The first `make crossings` on the resized core refused to write its note, becaus
 - Cause: `make curves` ran beside it, and its make target depends on `layout`, which rewrites the GDS that the crossings' extractions read.
 - Fix: the crossings ran again with nothing else building, about 45 minutes on 2 cores. The crossings script's own guard caught the mix, so no mixed figures were written.
 
+Offset read before the soft start let go
+----------------------------------------
+
+The first closed-loop offset bench read vfb from 30 to 32 us, as the output_error bench reads vout, and checked that it had moved by less than 20 uV since 26 to 28 us. At ss_cold 27 of its 30 samples failed that check and printed 999 (`signoff sim` of the bench with 30 samples, core extracted).
+
+- Cause: when the soft-start ramp passes vref, its input device in the error amplifier's tail does not let go at once. It keeps a current that decays as the ramp rises on, with the ramp's own time constant, which is longest at ss_cold with resistors and capacitors at their worst case. One sample at ss_cold was still 0.58 mV from its final vfb at 31 us (1.7 mV at vout), came within 13 uV by 47 us and within 2 uV by 57 us.
+- Fix: the offset bench runs 60 us and reads vfb from 58 to 60 us, with a limit of 10 uV on its movement since 50 to 52 us. The largest movement over the 120 samples is 4 uV (ss_cold). The output_error bench read the same tail, so it now reads vout from 58 to 60 us too, and its measurement tests moved with it.
+
+Device totals in the noise summary
+----------------------------------
+
+ngspice's noise summary gave one input device of the error amplifier 0.22 V of output noise, where the whole output had 57 uVrms (tt, 1 mA, core extracted).
+
+- Cause: for the kit's compiled models (PSP and r3_cmc, loaded through OSDI), the device totals in the summary are the input-referred figures, which the supply's tiny gain to vout makes large. On an rhigh resistor alone, with a known source resistance, the summary gave its device total as the input-referred noise, while each of its sources (body thermal, body 1/f, the two ends) gave the right output figure. The spectra per device are right.
+- Fix: the breakdown adds up each device's sources and skips the device totals, and its sum must equal the output's total within 1 %, else the breakdown fails. That run also showed that rhigh makes noise in the simulation. A 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz, as 4kTR of 8.07 kohm does, and the noise bench prints 999 if the divider's lower unit gives less than 1 nV/rtHz at vout.

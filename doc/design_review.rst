@@ -206,4 +206,44 @@ With the model, the error budget and the drawn schematics in place, the whole ci
      - At the crossing ff_wcs, 2.0 V, -20 C, 1 and 10 mA, the stability bench prints -99 for the margin at vfb. The resized amplifier raised the loop's gain at 1 Hz to 152 to 165 dB there, and the bench's test for positive feedback, a phase past 90 degrees at 1 Hz, trips on phases of -95 and -171 degrees.
      - false miss at a crossing, or a hidden DC sign error
      - Not fixed. The written curves cross unity once with 75.6 and 72.1 degrees, the gate probe gives 84.6 and 85.6 degrees, and vout regulates at 1.1995 V. A sweep from 1 mHz reads -180 degrees at 151.6 dB, flat, which we take for Tian's formula losing its sign at that gain. The fix is a sign test from the operating point's DC loop gain rather than from the phase at 1 Hz, with the signoff rows run again.
-     - doc/crossings.rst, listed miss
+     - doc/crossings.rst, listed miss; found real in T1 below
+
+Review of the signed-off circuit
+--------------------------------
+
+With the whole specification signed off on the extracted core, the review ran `.ci/run` on a clean clone of 80c20c4 with an empty HOME, read the built and extracted netlists and the loop-gain, supply-rejection and load-step curves, ran the listed case M12 again without Tian's formula, and ran the README's main job on a fresh clone as a new user would. The figures in the failing-case column are the review's own. Those in the fix column come from `signoff run signoff/hogtide.toml` at 053cb02, core extracted, and from the CI runs that the fix names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - At ff with the passives at their worst case, 2.0 V, -20 C, the dynamic-bias loop (gate, sense copy, MSN and MSN2, dtail, both driver halves, gate) has a DC return ratio of -1.14 at 10 mA and -1.01 at 1 mA with the outer loop open. The open loop then has a right-half-plane pole, and its DC loop gain at vfb is -3.8e7. An ordinary break, with a 1e15 H inductor and a 1e15 F capacitor in plain ac runs from 1 mHz, gives the same as Tian's method, so the -99 of M12 is a true miss and our reading of it as a lost sign was wrong. The regulator holds only while the outer loop keeps its gain. The return ratio is -0.30 at ff_hot, 85 C and -0.24 at tt, 1 mA.
+     - blocks stability at a crossing; risks a latch in dropout, slewing and start-up
+     - Not fixed yet. The fix asked for is a return ratio of -0.5 or above at every corner and crossing, and a loop gain at vfb that is positive at DC with its phase above -180 degrees up to crossover, each a project row, with a fault that restores today's feed and the crossings run again.
+     - rows dynamic_bias_loop and phase_floor, not yet built; doc/crossings.rst
+   * - T2
+     - The amplifier_offset bench took about 55 s a sample for two DC sweeps of an open loop that rails, about 6,600 of the spec group's 10,000 run-seconds, and converged by ngspice's transient fallback in 40 of its 120 runs. `.ci/run` took 27.4 min and 149 CPU-minutes on 8 cores.
+     - risks the CI budget and its stop at 120 minutes on 2 cores
+     - Fixed. The bench runs the whole regulator in closed loop from en at 1 mA and 1.5 V in, and reads v(vfb) - v(vref) times 3 once the soft start has let go. On the same 30 samples at tt it agrees with the open-loop bench within 0.011 mV sample by sample, and gives the same band (-5.38 to +4.48 mV against -5.38 to +4.49 mV at 1.5 V). Its 120 runs took 847 run-seconds in the signoff run, and none needed the fallback.
+     - amplifier_offset at every corner; the CI log's time
+   * - T3
+     - `make sim`, the README's main job, failed on a fresh clone with "there is no file build/layout/error_amp.gds". It built the netlists but not the layouts that signoff/hogtide.toml lists.
+     - a new user's first command fails
+     - Fixed. `make sim` builds the netlists and the layout, and runs every bench deck at tt in one `signoff sim`. The README opens with `bash .ci/run` and `make sim`.
+     - a fresh-clone run of both commands with an empty HOME
+   * - T4
+     - scripts/check.tcl parsed signoff's last line again, and tested that parsing with a stand-in signoff and five signoff_*.txt cases.
+     - the project writes no parser or test of what signoff reports
+     - Fixed. check.tcl takes the exit status of `signoff run` on each configuration, prints signoff/pending and fails if any run failed. The stand-in and its cases are gone.
+     - CI
+   * - T5
+     - No row takes the regulator through dropout, an input step, or an input ramp with en high. The recovery from dropout overshoots by 15 % at ss_cold with the booster wound up (M9).
+     - risks the analog domain's supply in normal use
+     - Not fixed yet. The rows dropout_recovery, line_step and power_up at every corner and temperature are asked for.
+     - rows not yet built
