@@ -230,7 +230,7 @@ With the whole specification signed off on the extracted core, the review ran `.
    * - T2
      - The amplifier_offset bench took about 55 s a sample for two DC sweeps of an open loop that rails, about 6,600 of the spec group's 10,000 run-seconds, and converged by ngspice's transient fallback in 40 of its 120 runs. `.ci/run` took 27.4 min and 149 CPU-minutes on 8 cores.
      - risks the CI budget and its stop at 120 minutes on 2 cores
-     - Fixed. The bench runs the whole regulator in closed loop from en at 1 mA and 1.5 V in, and reads v(vfb) - v(vref) times 3 once the soft start has let go. On the same 30 samples at tt it agrees with the open-loop bench within 0.011 mV sample by sample, and gives the same band (-5.38 to +4.48 mV against -5.38 to +4.49 mV at 1.5 V). Its 120 runs took 847 run-seconds in the signoff run, and none needed the fallback.
+     - Fixed. The bench runs the whole regulator in closed loop from en at 1 mA and 1.5 V in, and reads v(vfb) - v(vref) times 3 once the soft start has let go. On the same 30 samples at tt it agrees with the open-loop bench within 0.011 mV sample by sample, and gives the same band (-5.38 to +4.48 mV against -5.38 to +4.49 mV at 1.5 V). Its 120 runs took 847 run-seconds in the signoff run, and none needed the fallback. `.ci/run` on a clean clone of c2b4a6b with an empty HOME took 14.0 minutes and 86 CPU-minutes (user plus system) on 8 cores, against 23.7 minutes and 149 CPU-minutes measured the same way at 80c20c4 on an earlier 8-core machine of the same kind. The largest benches are now amplifier_offset (1,086 run-seconds) and output_error (922), each 120 transients of the whole regulator, of about 3,900 in the spec group.
      - amplifier_offset at every corner; the CI log's time
    * - T3
      - `make sim`, the README's main job, failed on a fresh clone with "there is no file build/layout/error_amp.gds". It built the netlists but not the layouts that signoff/hogtide.toml lists.
