@@ -293,7 +293,7 @@ All figures in these two tables come from the signoff run of the electrical char
 
 .. image:: plots/error_budget.png
 
-The same three terms drawn by `make plots`, extracted core: each sample as a dot and the mean with its three-sigma band as a bar, in mV at vout. Its runs draw the same samples as the signoff run, and the bands agree with the tables within 0.01 mV. The dashed lines are the amplifier_offset row's limit of 10.8 mV. The output_error row's limit of 36 mV lies off the scale.
+The same three terms drawn by `make plots` at a2cb704, extracted core: each sample as a dot and the mean with its three-sigma band as a bar, in mV at vout. Its runs draw the same samples as the signoff run, and the bands agree with the tables within 0.01 mV. The dashed lines are the amplifier_offset row's limit of 10.8 mV. The output_error row's limit of 36 mV lies off the scale.
 
 We read the tables as follows.
 
@@ -314,7 +314,7 @@ The figures hold the noise of the regulator's own devices only. The bench's sour
 
 .. image:: plots/noise_tt.png
 
-Output noise density from 10 Hz to 10 MHz at 0, 1 and 10 mA at tt (1.8 V, 27 C), from `make plots` at the commit of this section, extracted core. The integrated noise is 56.9 to 57.0 uVrms at the three loads. The density falls as 1/f from 2.3 uV/rtHz at 10 Hz to a floor of 156 nV/rtHz near 10 kHz, and rises to 214 nV/rtHz near 300 kHz as the loop gain falls (236 nV/rtHz at 1.3 MHz with no load). Above 2 MHz the output capacitor shunts it. Integrated from the curve at 1 mA, 14.7 uVrms lies below 1 kHz and 54.9 uVrms from 1 to 100 kHz, so the broadband floor, not the 1/f part, sets the figure.
+Output noise density from 10 Hz to 10 MHz at 0, 1 and 10 mA at tt (1.8 V, 27 C), from `make plots` at a2cb704, extracted core. The integrated noise is 56.9 to 57.0 uVrms at the three loads. The density falls as 1/f from 2.3 uV/rtHz at 10 Hz to a floor of 156 nV/rtHz near 10 kHz, and rises to 214 nV/rtHz near 300 kHz as the loop gain falls (236 nV/rtHz at 1.3 MHz with no load). Above 2 MHz the output capacitor shunts it. Integrated from the curve at 1 mA, 14.7 uVrms lies below 1 kHz and 54.9 uVrms from 1 to 100 kHz, so the broadband floor, not the 1/f part, sets the figure.
 
 Over the signoff run of the electrical characteristics the noise is 43.8 uVrms at best (ff_hot, -20 C) and 71.6 uVrms at worst (ss_cold, 85 C, 10 mA). The load moves it by less than 1 %, and 85 C adds about 12 % to the figure at -20 C. ss_cold is the largest, with the passives at their worst case.
 
@@ -384,7 +384,7 @@ The extracted core splits each device into its fingers, so the devices are named
 
 No device gives more than 14 % of the power. The stretch row of 30 uVrms asks for 3.6 times less power, which would need the floor near 10 kHz below about 85 nV/rtHz. That means the error amplifier and booster designed for noise together, not one device resized.
 
-A poly resistor that makes no noise in simulation would hide a term, so we checked the kit's rhigh. In a plain ngspice deck, run once while the bench was built and not kept, a 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz across the 1 kohm, which is the 4kTR noise of 8.07 kohm divided down by the pair. The bench prints 999 for the row if the divider's lower unit gives less than 1 nV/rtHz at vout at 1 kHz. In the signoff run it gives 31 to 36 nV/rtHz.
+A poly resistor that makes no noise in simulation would hide a term, so we checked the kit's rhigh. In the measurement test noise-rhigh (tests/test_measures.tcl, run by `make check`), a 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gives 1.273 nV/rtHz across the 1 kohm at tt and 27 C, which is the 4kTR noise of 8.07 kohm divided down by the pair. The bench prints 999 for the row if the divider's lower unit gives less than 1 nV/rtHz at vout at 1 kHz. In the signoff run it gives 31 to 36 nV/rtHz.
 
 Plots
 -----

@@ -257,4 +257,4 @@ Device totals in the noise summary
 ngspice's noise summary gave one input device of the error amplifier 0.22 V of output noise, where the whole output had 57 uVrms (tt, 1 mA, core extracted).
 
 - Cause: for the kit's compiled models (PSP and r3_cmc, loaded through OSDI), the device totals in the summary are the input-referred figures, which the supply's tiny gain to vout makes large. On an rhigh resistor alone, with a known source resistance, the summary gave its device total as the input-referred noise, while each of its sources (body thermal, body 1/f, the two ends) gave the right output figure. The spectra per device are right.
-- Fix: the breakdown adds up each device's sources and skips the device totals, and its sum must equal the output's total within 1 %, else the breakdown fails. That run also showed that rhigh makes noise in the simulation. A 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz, as 4kTR of 8.07 kohm does, and the noise bench prints 999 if the divider's lower unit gives less than 1 nV/rtHz at vout.
+- Fix: the breakdown adds up each device's sources and skips the device totals, and its sum must equal the output's total within 1 %, else the breakdown fails. That run also showed that rhigh makes noise in the simulation. A 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz, as 4kTR of 8.07 kohm does. The measurement test noise-rhigh now runs that deck in `make check`, and the noise bench prints 999 if the divider's lower unit gives less than 1 nV/rtHz at vout.

@@ -1,7 +1,24 @@
+source [file join [file dirname [info script]] lib.tcl]
+
 set config signoff/hogtide.toml
-set benches {regulation psr stability load_step load_reg output_error quiescent startup amplifier_offset divider_ratio noise}
-if {$argc > 0} { set benches $argv }
 if {![file isfile $config]} { puts stderr "sim: missing $config"; exit 1 }
+
+# every bench of the configuration that is a deck
+set benches {}
+set name ""
+set in_bench 0
+foreach line [read_lines $config] {
+    if {[regexp {^\s*\[} $line]} {
+        set in_bench [expr {[string trim $line] eq {[[bench]]}}]
+        set name ""
+        continue
+    }
+    if {!$in_bench} continue
+    regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name
+    if {$name ne "" && [regexp {^\s*deck\s*=} $line]} { lappend benches $name }
+}
+if {![llength $benches]} { puts stderr "sim: $config lists no bench deck"; exit 1 }
+if {$argc > 0} { set benches $argv }
 foreach bench $benches {
     if {![file isfile benches/$bench.sp]} { puts stderr "sim: missing bench deck benches/$bench.sp"; exit 1 }
 }

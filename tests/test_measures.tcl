@@ -239,6 +239,12 @@ proc noise_figures {path} {
     return $result
 }
 
+test noise-rhigh {one rhigh unit of the divider behind a noiseless 1 kohm gives its 4kTR noise, 1.27 nV/rtHz} -body {
+    set path [deck_variant $cases/rhigh_noise.sp {} rhigh]
+    set text [string map [list PDK_ROOT_PATH $::env(PDK_ROOT)] [slurp $path]]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    close_to [dict get [figures $path] density_nv] 1.27 0.03
+} -cleanup { file delete -force $path } -result 1
 test noise-known {a 1 Mohm source behind a 100 kHz pole reads 18.04 uVrms and 45.51 nV/rtHz} -body {
     set result [noise_figures $cases/measure_noise.sp]
     list [close_to [dict get $result output_noise_uvrms] 18.04 0.05] [close_to [dict get $result density_100k_nv] 45.51 0.1]
