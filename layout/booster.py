@@ -75,7 +75,7 @@ GATE = {
     "MSN2": "sense", "MOU1": "en", "MOU2": "en", "MOS": "enb", "MUP": "d1", "MD5": "d2",
     "MD6": "d5", "MDC": "vbn", "MDN": "d5", "MO5": "enb", "MCGN": "vbn", "MOC": "enb",
     "MPB": "pbias", "MBN": "vbn", "MBR": "vbn", "MOB": "enb", "MCL": "en", "MRS": "pbias",
-    "MRK": "nbias", "MRD": "enb", "MEP": "en", "MEN": "en", "MCL2": "rel",
+    "MRK": "nbias", "MRD": "enb", "MEP": "en", "MEN": "en", "MCL2": "rel", "MSL": "nbias",
 }
 
 # Rows: MOS kind, body net, y of the Activ bottom.
@@ -111,8 +111,10 @@ ISLANDS = {
                   "vin dum vin MUP gate MUP vin MUP gate MUP vin MD3 d1 MD3 "
                   "vin MUP gate MUP vin MUP gate MUP vin dum vin"),
     "mirror_off": ("drive", 59.8, 1, 0.45, "d1 MOU1 vin MOU2 d2"),
+    "limit": ("pair", -4.9, 3, 2, "vss MSL sfl"),
     "sense_off": ("pair", -1.2, 0.5, 0.45, "vss MOS sense"),
-    "sense": ("pair", 0.5, 1, 1, "vss MSN sense MSN vss MSN2 dtail MSN2 vss MSN2 dtail MSN2 vss MSN sense MSN vss"),
+    "sense": ("pair", 0.5, 1, 1, "vss MSN sense MSN vss MSN sense MSN vss"),
+    "sense_feed": ("pair", 6.9, 0.5, 4, "vss MSN2 dtail"),
     "tail": ("pair", 12.5, 2, 2, "vss MDT dtail MDT vss MDT dtail MDT vss MDT dtail MDT vss MDT dtail MDT vss"),
     "driver_1": ("pair", 39.5, 2, 1, "s1 MD1 d1 MD1 s1"),
     "driver_2": ("pair", 43.2, 2, 1, "s2 MD2 d2 MD2 s2"),
@@ -151,8 +153,9 @@ TRACKS = {
     "clamp": {"gate": [0.3, 0.85, 1.4]},
     "mirror_up": {"gate": [0.3, 0.85, 1.4, 1.95, 2.5, 3.05, 3.6]},
     "mirror_off": {"d1": [0.25], "d2": [0.25]},
+    "limit": {"sfl": [0.25]},
     "sense_off": {"sense": [0.25]},
-    "sense": {"dtail": [0.75]},
+    "sense_feed": {"dtail": [0.25]},
     "tail": {"dtail": [0.75]},
     "driver_1": {"d1": [0.25], "s1": [0.85]},
     "driver_2": {"d2": [0.25], "s2": [1.45]},
@@ -289,7 +292,6 @@ via(46.6, 30.95, "m2", "m3")
 via(46.6, 36.0, "m3", "m4")
 hline("m4", 36.0, 46.6, 56.0)
 via(56.0, 36.0, "m4", "m5")
-box("m1", 1.29, 21.02, 1.55, 22.5)
 box("m5", 0.4, 45.6, 3.3, 58.4)
 via(1.2, 46.0, "m1", "m5")
 via(2.82, 55.65, "m1", "m5")
@@ -401,7 +403,8 @@ via(45.4, 32.05, "m2", "m3")
 label("m3", "vpr", 45.4, 28.5)
 
 # dtail, s1, s2, sf2: driver tail and degeneration
-hline("m2", 24.35, 7.55, 32.83)
+hline("m2", 24.35, 11.43, 32.83)
+vline("m2", 11.43, 23.85, 24.35, width=0.5)
 via(32.83, 24.35, "m1", "m2")
 box("m1", 32.7, 24.12, 32.96, 26.58)
 hline("m2", 24.45, 38.39, 39.65)
@@ -412,6 +415,15 @@ via(38.39, 25.05, "m1", "m2")
 hline("m2", 23.85, 52.41, 52.98)
 vline("m2", 52.98, 21.25, 23.85)
 via(52.98, 21.25, "m1", "m2")
+
+# sfl, nbias: the sink's current limit under its resistor
+box("m1", 1.29, 21.02, 1.55, 21.5)
+via(1.42, 21.3, "m1", "m2")
+hline("m2", 21.3, -2.37, 1.42)
+vline("m2", -2.37, 21.3, 23.85)
+hline("m2", 26.93, -3.56, 14.2)
+via(-3.56, 26.93, "m1", "m2")
+via(14.2, 26.93, "m2", "m3")
 
 # stail: amplifier tail, its well and off switch
 vline("m3", 5.41, 30.95, 36.3)
@@ -536,7 +548,9 @@ box("m5", 52.5, 38.4, 53.5, 39.4)
 cuts("tv1", 52.5, 38.4, 53.5, 39.4, size=0.42, space=0.42, margin=0.29)
 box("tm1", 52.18, 38.08, 56.4, 39.72)
 
-# sense: port and its off switch
+# sense: port, its off switch and the feed's gate
+box("m1", 5.4, 24.785, 9.39, 25.075)
+box("m1", 9.1, 24.285, 9.39, 25.075)
 hline("m2", 23.85, -0.22, 2.03)
 via(2.03, 23.85, "m1", "m2")
 label("m1", "sense", 6.0, 24.93)
