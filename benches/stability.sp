@@ -50,10 +50,12 @@ let settled_good = 0
 let settled_vout = 0
 let settled_degen = 0
 let margin_vfb = -99
+let phase_floor_vfb = -999
 let good_vfb = 0
 let gain_1hz_vfb = 0
 let crossings_vfb = 0
 let margin_gate = -99
+let phase_floor_gate = -999
 let good_gate = 0
 let gain_1hz_gate = 0
 let crossings_gate = 0
@@ -114,12 +116,13 @@ end
 foreach probe vfb gate
 * LOOP GAIN BY TIAN
 * Only this pass's probe is driven. Any other probe stays at zero, a short and an open.
+* The sweep starts at 1 mHz because slow poles turn the phase well before 1 Hz. The loop's sign at DC is read at its first point.
 alter vi_$probe acmag=1
-ac dec 50 1 1g
+ac dec 50 1m 1g
 set voltage_plot = $curplot
 alter vi_$probe acmag=0
 alter ii_$probe acmag=1
-ac dec 50 1 1g
+ac dec 50 1m 1g
 alter ii_$probe acmag=0
 let tv = -{$voltage_plot}.v($probe)/{$voltage_plot}.v(in_$probe)
 let ti = -i(vi_$probe)/(i(vi_$probe) + 1)
@@ -132,39 +135,53 @@ if $?loop_files
   wrdata loop_{$probe}.txt loop_db loop_phase
 end
 let start_db = loop_db[0]
-let start_phase = loop_phase[0]
+let start_real = real(loop[0])
+meas ac gain_at_1hz find loop_db at=1
 
-* unity-gain crossings
+* unity-gain crossings and lowest phase
 let crossings = 0
+let lowest_phase = loop_phase[0]
 let point = 1
 while point < length(loop_db)
   if (loop_db[point - 1] > 0) <> (loop_db[point] > 0)
     let crossings = crossings + 1
   end
+  if crossings = 0
+    if loop_phase[point] < lowest_phase
+      let lowest_phase = loop_phase[point]
+    end
+  end
   let point = point + 1
 end
 
-* margin
+* margin and phase floor
+* The floor is the lowest phase from the first point to the unity-gain crossing, which a conditionally stable loop takes below -180 degrees.
 let loop_good = 0
 let margin = -99
-if abs(start_phase) > 90
-  echo "loop gain at $probe: positive feedback, the phase is $&start_phase degrees at 1 Hz"
+let phase_floor = -999
+if start_real <= 0
+  echo "loop gain at $probe: positive feedback at DC, the real part is $&start_real at 1 mHz"
 else
   if start_db <= 0
-    echo "loop gain at $probe: $&start_db dB at 1 Hz, no gain to cross from"
+    echo "loop gain at $probe: $&start_db dB at 1 mHz, no gain to cross from"
   else
     if crossings <> 1
-      echo "loop gain at $probe: $&crossings unity-gain crossings from 1 Hz to 1 GHz, not one"
+      echo "loop gain at $probe: $&crossings unity-gain crossings from 1 mHz to 1 GHz, not one"
     else
       meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
       let margin = 180 + phase_at_ugf
+      let phase_floor = lowest_phase
+      if phase_at_ugf < phase_floor
+        let phase_floor = phase_at_ugf
+      end
       let loop_good = 1
     end
   end
 end
 let margin_$probe = margin
+let phase_floor_$probe = phase_floor
 let good_$probe = loop_good
-let gain_1hz_$probe = start_db
+let gain_1hz_$probe = gain_at_1hz
 let crossings_$probe = crossings
 end
 
@@ -179,16 +196,20 @@ echo "gate_unity_crossings = $&crossings_gate"
 let vfb_figures_good = op_good * good_vfb
 if vfb_figures_good
   echo "phase_margin_deg = $&margin_vfb"
+  echo "phase_floor_deg = $&phase_floor_vfb"
 else
-  echo "stability: no valid margin at vfb, phase_margin_deg printed as -99"
+  echo "stability: no valid loop at vfb, phase_margin_deg printed as -99 and phase_floor_deg as -999"
   echo "phase_margin_deg = -99"
+  echo "phase_floor_deg = -999"
 end
 let gate_figures_good = op_good * good_gate
 if gate_figures_good
   echo "phase_margin_gate_deg = $&margin_gate"
+  echo "gate_phase_floor_deg = $&phase_floor_gate"
 else
-  echo "stability: no valid margin at the pass gate, phase_margin_gate_deg printed as -99"
+  echo "stability: no valid loop at the pass gate, phase_margin_gate_deg printed as -99 and gate_phase_floor_deg as -999"
   echo "phase_margin_gate_deg = -99"
+  echo "gate_phase_floor_deg = -999"
 end
 .endc
 .end
