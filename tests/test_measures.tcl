@@ -266,11 +266,48 @@ test noise-no-operating-point {a failed operating point gives 999} -body {
     dict get [noise_figures $path] output_noise_uvrms
 } -cleanup { file delete -force $path } -result 999
 
+# DROPOUT RECOVERY
+set dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 51.8u 1.3 53u 1.2)"
+
+test dropout-known {a 1.3 V peak after the return reads as the figure, with vout before and at the end of the dip} -body {
+    set result [figures $cases/measure_dropout_recovery.sp]
+    list [close_to [dict get $result recovery_peak_v] 1.3 1e-4] \
+        [close_to [dict get $result vout_before_dip_v] 1.2 1e-4] [close_to [dict get $result vout_end_of_dip_v] 1.1 1e-4]
+} -result {1 1 1}
+test dropout-peak-before-return {peaks of 1.35 V on the falling edge and 1.4 V in the dip are not the recovery} -body {
+    set path [variant dropout_recovery [list $dip_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 30.5u 1.35 31u 1.1 40u 1.1 40.5u 1.4 41u 1.1 51u 1.1 51.8u 1.3 53u 1.2)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.3 1e-4
+} -cleanup { file delete -force $path } -result 1
+test dropout-late-peak {a peak of 1.27 V at the end of the run counts} -body {
+    set path [variant dropout_recovery [list $dip_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 52u 1.2 69u 1.2 70u 1.27)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.27 1e-4
+} -cleanup { file delete -force $path } -result 1
+test dropout-no-peak {an output that returns to 1.2 V without a peak reads 1.2 V} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 52u 1.2)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.2 1e-4
+} -cleanup { file delete -force $path } -result 1
+
+# dropout recovery faults
+test dropout-dead {an output held at 0 V prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 0"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
+test dropout-high-before {an output at 1.25 V before the dip, above the window, prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.25 30u 1.25 31u 1.1 51u 1.1 52u 1.2)"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
+test dropout-early-stop {a transient that stops at 65 us prints no figure} -body {
+    set path [variant dropout_recovery {"tran 10n 70u" "tran 10n 65u"}]
+    printed [figures $path] {recovery_peak_v vout_before_dip_v vout_end_of_dip_v}
+} -cleanup { file delete -force $path } -result {}
+
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
