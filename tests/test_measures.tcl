@@ -303,11 +303,52 @@ test dropout-early-stop {a transient that stops at 65 us prints no figure} -body
     printed [figures $path] {recovery_peak_v vout_before_dip_v vout_end_of_dip_v}
 } -cleanup { file delete -force $path } -result {}
 
+# LINE STEP
+set line_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2)"
+
+test line-step-known {a 1.22 V peak on the up step and a 1.185 V dip on the down step} -body {
+    set result [figures $cases/measure_line_step.sp]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -result {1 1}
+test line-step-other-way {a dip on the up step and a peak on the down step read the same} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.185 35u 1.2 40u 1.2 40.4u 1.22 45u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -cleanup { file delete -force $path } -result {1 1}
+test line-step-before-window {a 1.24 V peak and a 1.17 V dip while settling before 30 us are not counted} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.24 25u 1.17 28u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -cleanup { file delete -force $path } -result {1 1}
+test line-step-late {a 1.16 V dip at the end of the run counts} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2 54u 1.2 55u 1.16)"]]
+    close_to [dict get [figures $path] line_step_low_v] 1.16 1e-4
+} -cleanup { file delete -force $path } -result 1
+
+# line step faults
+test line-step-dead {an output held at 0 V prints 999 as the highest and 0 as the lowest} -body {
+    set path [variant line_step [list $line_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result line_step_high_v] [dict get $result line_step_low_v]
+} -cleanup { file delete -force $path } -result {999 0}
+test line-step-low-before {an output at 1.15 V before the step, below the window, prints 999 and 0} -body {
+    set path [variant line_step [list $line_vout "voutput vout 0 pwl(0 0 20u 1.15 30u 1.15 31.2u 1.17 35u 1.15)"]]
+    set result [figures $path]
+    list [dict get $result line_step_high_v] [dict get $result line_step_low_v]
+} -cleanup { file delete -force $path } -result {999 0}
+test line-step-early-stop {a transient that stops at 50 us prints no figure} -body {
+    set path [variant line_step {"tran 10n 55u" "tran 10n 50u"}]
+    printed [figures $path] {line_step_high_v line_step_low_v}
+} -cleanup { file delete -force $path } -result {}
+
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery line_step} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
