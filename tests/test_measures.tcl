@@ -344,11 +344,61 @@ test line-step-early-stop {a transient that stops at 50 us prints no figure} -bo
     printed [figures $path] {line_step_high_v line_step_low_v}
 } -cleanup { file delete -force $path } -result {}
 
+# POWER-UP
+set rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 22u 1.26 28u 1.2)"
+
+test power-up-known {95 % 8.6 us after vin reaches 1.5 V, with a 5 % peak} -body {
+    set result [figures $cases/measure_power_up.sp]
+    list [close_to [dict get $result power_up_us] 8.601 0.02] [close_to [dict get $result power_up_overshoot_pct] 5 0.01]
+} -result {1 1}
+test power-up-before-top {an output at 95 % before vin reaches its level reads 0 us} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 5u 0 9u 1.2)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [close_to [dict get $result power_up_overshoot_pct] 0 1e-9]
+} -cleanup { file delete -force $path } -result {0 1}
+test power-up-first-crossing {the first pass of 95 % counts, not the return after a later dip} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 24u 1.2 25u 1.0 30u 1.2)"]]
+    close_to [dict get [figures $path] power_up_us] 8.601 0.02
+} -cleanup { file delete -force $path } -result 1
+test power-up-larger-peak-second {the larger of two peaks sets the overshoot} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 22u 1.23 24u 1.2 26u 1.26 30u 1.2)"]]
+    close_to [dict get [figures $path] power_up_overshoot_pct] 5 0.01
+} -cleanup { file delete -force $path } -result 1
+test power-up-slow {an output at 95 % 25 us after vin reaches its level reads 25 us, past the limit} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 35.999u 1.14 40u 1.2)"]]
+    close_to [dict get [figures $path] power_up_us] 25 0.02
+} -cleanup { file delete -force $path } -result 1
+
+# power-up faults
+test power-up-dead {an output held at 0 V prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-dead-drift {a dead output that drifts to 6 uV prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 6u)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-low-final {an output that settles at 1.1 V, below the window, prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.1)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-no-ramp {an input that never rises prints 999 as the time} -body {
+    set path [variant power_up {"vsupply source_vin 0 pwl(0 0 1u 0 11u 1.5)" "vsupply source_vin 0 0"}]
+    dict get [figures $path] power_up_us
+} -cleanup { file delete -force $path } -result 999
+test power-up-early-stop {a transient that stops at 45 us prints no figure} -body {
+    set path [variant power_up {"tran 10n 50u" "tran 10n 45u"}]
+    printed [figures $path] {power_up_us power_up_overshoot_pct}
+} -cleanup { file delete -force $path } -result {}
+
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery line_step} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery line_step power_up} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
