@@ -266,11 +266,139 @@ test noise-no-operating-point {a failed operating point gives 999} -body {
     dict get [noise_figures $path] output_noise_uvrms
 } -cleanup { file delete -force $path } -result 999
 
+# DROPOUT RECOVERY
+set dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 51.8u 1.3 53u 1.2)"
+
+test dropout-known {a 1.3 V peak after the return reads as the figure, with vout before and at the end of the dip} -body {
+    set result [figures $cases/measure_dropout_recovery.sp]
+    list [close_to [dict get $result recovery_peak_v] 1.3 1e-4] \
+        [close_to [dict get $result vout_before_dip_v] 1.2 1e-4] [close_to [dict get $result vout_end_of_dip_v] 1.1 1e-4]
+} -result {1 1 1}
+test dropout-peak-before-return {peaks of 1.35 V on the falling edge and 1.4 V in the dip are not the recovery} -body {
+    set path [variant dropout_recovery [list $dip_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 30.5u 1.35 31u 1.1 40u 1.1 40.5u 1.4 41u 1.1 51u 1.1 51.8u 1.3 53u 1.2)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.3 1e-4
+} -cleanup { file delete -force $path } -result 1
+test dropout-late-peak {a peak of 1.27 V at the end of the run counts} -body {
+    set path [variant dropout_recovery [list $dip_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 52u 1.2 69u 1.2 70u 1.27)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.27 1e-4
+} -cleanup { file delete -force $path } -result 1
+test dropout-no-peak {an output that returns to 1.2 V without a peak reads 1.2 V} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 52u 1.2)"]]
+    close_to [dict get [figures $path] recovery_peak_v] 1.2 1e-4
+} -cleanup { file delete -force $path } -result 1
+
+# dropout recovery faults
+test dropout-dead {an output held at 0 V prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 0"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
+test dropout-high-before {an output at 1.25 V before the dip, above the window, prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.25 30u 1.25 31u 1.1 51u 1.1 52u 1.2)"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
+test dropout-early-stop {a transient that stops at 65 us prints no figure} -body {
+    set path [variant dropout_recovery {"tran 10n 70u" "tran 10n 65u"}]
+    printed [figures $path] {recovery_peak_v vout_before_dip_v vout_end_of_dip_v}
+} -cleanup { file delete -force $path } -result {}
+
+# LINE STEP
+set line_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2)"
+
+test line-step-known {a 1.22 V peak on the up step and a 1.185 V dip on the down step} -body {
+    set result [figures $cases/measure_line_step.sp]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -result {1 1}
+test line-step-other-way {a dip on the up step and a peak on the down step read the same} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.185 35u 1.2 40u 1.2 40.4u 1.22 45u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -cleanup { file delete -force $path } -result {1 1}
+test line-step-before-window {a 1.24 V peak and a 1.17 V dip while settling before 30 us are not counted} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.24 25u 1.17 28u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2)"]]
+    set result [figures $path]
+    list [close_to [dict get $result line_step_high_v] 1.22 1e-4] [close_to [dict get $result line_step_low_v] 1.185 1e-4]
+} -cleanup { file delete -force $path } -result {1 1}
+test line-step-late {a 1.16 V dip at the end of the run counts} -body {
+    set path [variant line_step [list $line_vout \
+        "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31.2u 1.22 35u 1.2 40u 1.2 40.4u 1.185 45u 1.2 54u 1.2 55u 1.16)"]]
+    close_to [dict get [figures $path] line_step_low_v] 1.16 1e-4
+} -cleanup { file delete -force $path } -result 1
+
+# line step faults
+test line-step-dead {an output held at 0 V prints 999 as the highest and 0 as the lowest} -body {
+    set path [variant line_step [list $line_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result line_step_high_v] [dict get $result line_step_low_v]
+} -cleanup { file delete -force $path } -result {999 0}
+test line-step-low-before {an output at 1.15 V before the step, below the window, prints 999 and 0} -body {
+    set path [variant line_step [list $line_vout "voutput vout 0 pwl(0 0 20u 1.15 30u 1.15 31.2u 1.17 35u 1.15)"]]
+    set result [figures $path]
+    list [dict get $result line_step_high_v] [dict get $result line_step_low_v]
+} -cleanup { file delete -force $path } -result {999 0}
+test line-step-early-stop {a transient that stops at 50 us prints no figure} -body {
+    set path [variant line_step {"tran 10n 55u" "tran 10n 50u"}]
+    printed [figures $path] {line_step_high_v line_step_low_v}
+} -cleanup { file delete -force $path } -result {}
+
+# POWER-UP
+set rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 22u 1.26 28u 1.2)"
+
+test power-up-known {95 % 8.6 us after vin reaches 1.5 V, with a 5 % peak} -body {
+    set result [figures $cases/measure_power_up.sp]
+    list [close_to [dict get $result power_up_us] 8.601 0.02] [close_to [dict get $result power_up_overshoot_pct] 5 0.01]
+} -result {1 1}
+test power-up-before-top {an output at 95 % before vin reaches its level reads 0 us} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 5u 0 9u 1.2)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [close_to [dict get $result power_up_overshoot_pct] 0 1e-9]
+} -cleanup { file delete -force $path } -result {0 1}
+test power-up-first-crossing {the first pass of 95 % counts, not the return after a later dip} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 24u 1.2 25u 1.0 30u 1.2)"]]
+    close_to [dict get [figures $path] power_up_us] 8.601 0.02
+} -cleanup { file delete -force $path } -result 1
+test power-up-larger-peak-second {the larger of two peaks sets the overshoot} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.2 22u 1.23 24u 1.2 26u 1.26 30u 1.2)"]]
+    close_to [dict get [figures $path] power_up_overshoot_pct] 5 0.01
+} -cleanup { file delete -force $path } -result 1
+test power-up-slow {an output at 95 % 25 us after vin reaches its level reads 25 us, past the limit} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 35.999u 1.14 40u 1.2)"]]
+    close_to [dict get [figures $path] power_up_us] 25 0.02
+} -cleanup { file delete -force $path } -result 1
+
+# power-up faults
+test power-up-dead {an output held at 0 V prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 0"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-dead-drift {a dead output that drifts to 6 uV prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 6u)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-low-final {an output that settles at 1.1 V, below the window, prints 999 for both figures} -body {
+    set path [variant power_up [list $rise_vout "voutput vout 0 pwl(0 0 12u 0 20u 1.1)"]]
+    set result [figures $path]
+    list [dict get $result power_up_us] [dict get $result power_up_overshoot_pct]
+} -cleanup { file delete -force $path } -result {999 999}
+test power-up-no-ramp {an input that never rises prints 999 as the time} -body {
+    set path [variant power_up {"vsupply source_vin 0 pwl(0 0 1u 0 11u 1.5)" "vsupply source_vin 0 0"}]
+    dict get [figures $path] power_up_us
+} -cleanup { file delete -force $path } -result 999
+test power-up-early-stop {a transient that stops at 45 us prints no figure} -body {
+    set path [variant power_up {"tran 10n 50u" "tran 10n 45u"}]
+    printed [figures $path] {power_up_us power_up_overshoot_pct}
+} -cleanup { file delete -force $path } -result {}
+
 # DECKS
 test measure-missing {a missing deck fails} -body {
     figures $cases/no_such_deck.sp
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
-foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise} {
+foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery line_step power_up} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
         string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
     } -result 1
