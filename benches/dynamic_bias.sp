@@ -64,7 +64,8 @@ alter lvfb 1e-12
 alter cvfb 1e-18
 alter lsense 1e-12
 alter csense 1e-18
-tran 10n 40u
+* Only the final values are read, so a coarse 50 ns step does.
+tran 50n 40u
 let time_end = time[length(time) - 1]
 if time_end < 39.99u
   echo "dynamic_bias: the transient from en stopped at $&time_end s, before the window 38 to 40 us"
