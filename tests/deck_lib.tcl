@@ -22,6 +22,15 @@ proc deck_variant {deck changes prefix} {
 }
 set deck_count 0
 
+# The instance lines of a netlist's text, each as its list of words.
+proc instance_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^x\S+} [string trim $line]]} { lappend lines [regexp -all -inline {\S+} $line] }
+    }
+    return $lines
+}
+
 # Runs ngspice on a deck; returns its figures as a dict.
 # A figure is a line starting 'name = number', as echo and meas print them.
 # A missing deck or a failed run is an error.

@@ -163,14 +163,6 @@ test tian-same-section {benches/stability.sp holds the tested section unchanged}
 
 # TOP LEVEL COPY
 # The stability deck breaks the loop in its own copy of the top level, so that copy must follow spice/hogtide.spice.
-proc instance_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^x\S+} [string trim $line]]} { lappend lines [regexp -all -inline {\S+} $line] }
-    }
-    return $lines
-}
-
 test tian-top-copy {the stability deck instantiates every block of the top level on the same nets} -body {
     set top [instance_lines [slurp $root/spice/hogtide.spice]]
     set copy [instance_lines [slurp $root/benches/stability.sp]]
