@@ -75,7 +75,7 @@ GATE = {
     "MSN2": "sense", "MOU1": "en", "MOU2": "en", "MOS": "enb", "MUP": "d1", "MD5": "d2",
     "MD6": "d5", "MDC": "vbn", "MDN": "d5", "MO5": "enb", "MCGN": "vbn", "MOC": "enb",
     "MPB": "pbias", "MBN": "vbn", "MBR": "vbn", "MOB": "enb", "MCL": "en", "MRS": "pbias",
-    "MRK": "nbias", "MRD": "enb", "MEP": "en", "MEN": "en", "MCL2": "rel", "MSL": "nbias",
+    "MRK": "nbias", "MRD": "enb", "MEP": "en", "MEN": "en", "MCL2": "rel",
 }
 
 # Rows: MOS kind, body net, y of the Activ bottom.
@@ -111,7 +111,6 @@ ISLANDS = {
                   "vin dum vin MUP gate MUP vin MUP gate MUP vin MD3 d1 MD3 "
                   "vin MUP gate MUP vin MUP gate MUP vin dum vin"),
     "mirror_off": ("drive", 59.8, 1, 0.45, "d1 MOU1 vin MOU2 d2"),
-    "limit": ("pair", -4.9, 3, 2, "vss MSL sfl"),
     "sense_off": ("pair", -1.2, 0.5, 0.45, "vss MOS sense"),
     "sense": ("pair", 0.5, 1, 1, "vss MSN sense MSN vss MSN sense MSN vss"),
     "sense_feed": ("pair", 6.9, 0.5, 4, "vss MSN2 dtail"),
@@ -153,7 +152,6 @@ TRACKS = {
     "clamp": {"gate": [0.3, 0.85, 1.4]},
     "mirror_up": {"gate": [0.3, 0.85, 1.4, 1.95, 2.5, 3.05, 3.6]},
     "mirror_off": {"d1": [0.25], "d2": [0.25]},
-    "limit": {"sfl": [0.25]},
     "sense_off": {"sense": [0.25]},
     "sense_feed": {"dtail": [0.25]},
     "tail": {"dtail": [0.75]},
@@ -292,6 +290,7 @@ via(46.6, 30.95, "m2", "m3")
 via(46.6, 36.0, "m3", "m4")
 hline("m4", 36.0, 46.6, 56.0)
 via(56.0, 36.0, "m4", "m5")
+box("m1", 1.29, 21.02, 1.55, 22.5)
 box("m5", 0.4, 45.6, 3.3, 58.4)
 via(1.2, 46.0, "m1", "m5")
 via(2.82, 55.65, "m1", "m5")
@@ -415,15 +414,6 @@ via(38.39, 25.05, "m1", "m2")
 hline("m2", 23.85, 52.41, 52.98)
 vline("m2", 52.98, 21.25, 23.85)
 via(52.98, 21.25, "m1", "m2")
-
-# sfl, nbias: the sink's current limit under its resistor
-box("m1", 1.29, 21.02, 1.55, 21.5)
-via(1.42, 21.3, "m1", "m2")
-hline("m2", 21.3, -2.37, 1.42)
-vline("m2", -2.37, 21.3, 23.85)
-hline("m2", 26.93, -3.56, 14.2)
-via(-3.56, 26.93, "m1", "m2")
-via(14.2, 26.93, "m2", "m3")
 
 # stail: amplifier tail, its well and off switch
 vline("m3", 5.41, 30.95, 36.3)

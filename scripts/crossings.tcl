@@ -12,7 +12,15 @@ set benches {
     stability  "the loop"
     startup    "bias and its start-up"
     load_step  "the load step"
+    dynamic_bias     "the driver's dynamic-bias loop"
+    dropout_recovery "the booster's anti-windup"
+    line_step        "the line step"
+    power_up         "power-up with en tied to the input"
 }
+
+# Cores for each signoff sim call, CROSSINGS_CORES in the environment or 2.
+set cores [expr {[info exists env(CROSSINGS_CORES)] ? $env(CROSSINGS_CORES) : 2}]
+if {![string is integer -strict $cores] || $cores < 1} { puts stderr "crossings: CROSSINGS_CORES must be a whole number of cores, not '$cores'"; exit 1 }
 
 # corner, transistors, resistors and capacitors, bipolars, and the file that defines the corner
 set cases {
@@ -122,7 +130,7 @@ proc run_case {bench corner} {
     global config sweep outroot
     set out $outroot/$corner.$bench
     set log $outroot/$corner.$bench.log
-    set cmd [list signoff sim $config $bench --corner $corner {*}$sweep -j 2 --out $out]
+    set cmd [list signoff sim $config $bench --corner $corner {*}$sweep -j $::cores --out $out]
     lappend ::commands [join $cmd]
     puts "== [join $cmd]"
     flush stdout
@@ -256,7 +264,7 @@ proc add {args} { foreach line $args { lappend ::lines $line } }
 
 add "Crossings of the specification's ranges" "=======================================" ""
 add "This note is written by scripts/crossings.tcl (\`make crossings\`), so edit the script and not the note." ""
-add "We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through \`signoff sim\` of the configuration $config. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about $minutes [expr {$minutes == 1 ? "minute" : "minutes"}] on 2 cores." ""
+add "We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through \`signoff sim\` of the configuration $config. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about $minutes [expr {$minutes == 1 ? "minute" : "minutes"}] on $cores [expr {$cores == 1 ? "core" : "cores"}]." ""
 if {[llength $changed]} {
     add "The run used commit $commit with these uncommitted changes in xschem/, spice/, layout/, signoff/ and the bench decks:" ""
     foreach line $changed { add "- $line" }
@@ -296,7 +304,7 @@ foreach {corner process passives hbt defined} $cases {
 add ""
 
 add "How the sweep meets the rows" "----------------------------" ""
-add "- \`--at vdd=1.5,2.0 --at temp=-20,85\` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their \`at\` (psr_100k, undershoot and their stretch rows) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them."
+add "- \`--at vdd=1.5,2.0 --at temp=-20,85\` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their \`at\` (psr_100k, undershoot, their stretch rows and the edge rows dropout_recovery, line_step_high, line_step_low, power_up_time and power_up_overshoot) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them."
 add "- \`--corner\` replaces each row's corners, so regulation_tt, which the specification holds at tt alone, ran at every case."
 add "- The loads are the rows' own. Rows with \`iload\` in their \`at\` ran at each of those loads, and load_step runs its own 0.1 to 10 mA program."
 add "- A stretch row gates nothing and is printed for reference." ""

@@ -28,10 +28,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -700 0 0 {name=MI0 l=2u w=8u ng=2 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -480 0 0 {name=MSF1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -480 0 0 {name=MSF2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2020 -340 0 0 {name=RSF w=0.5u l=51u model=rhigh body=vss spiceprefix=X b=0 m=1 value=151k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -250 0 0 {name=MSL l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -250 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 1960 -250 0 0 {name=l91 lab=nbias}
-C {devices/lab_wire.sym} 2020 -295 0 0 {name=l92 lab=sfl}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -700 0 0 {name=MR0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -480 0 0 {name=MR1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=MDT l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -163,10 +159,7 @@ N 2580 -580 2580 -300 {lab=vp}
 N 2580 -300 3480 -300 {lab=vp}
 N 2020 -480 2100 -480 {lab=vss}
 N 2020 -450 2020 -370 {lab=sf2}
-N 2020 -310 2020 -280 {lab=sfl}
-N 2020 -220 2020 250 {lab=vss}
-N 2020 -250 2100 -250 {lab=vss}
-N 1960 -250 1980 -250 {lab=nbias}
+N 2020 -310 2020 250 {lab=vss}
 N 2280 -480 2260 -480 {lab=ve}
 N 2320 -450 2320 250 {lab=vss}
 N 2720 -800 2720 -700 {lab=vin}
@@ -321,10 +314,6 @@ with vs mid-range} 2120 -445 0 0 0.25 0.25 {}
 T {150 kohm cuts the
 sink's gm to a fraction
 of the follower's} 2140 -375 0 0 0.25 0.25 {}
-T {3/2 um: the sink stops at 1.5
-bias units, three quarters of MI0,
-so a wound-up vs never cuts the
-follower off and ve keeps vp} 2140 -265 0 0 0.25 0.25 {}
 T {short 4/1 um follower
 adds little capacitance
 at ve} 2400 -530 0 0 0.25 0.25 {}
