@@ -28,22 +28,22 @@ set num_threads=1
 optran 0 1 1 0 10u 0
 
 * START-UP
-* en rises at 1 us. At ss_cold vfb takes up to about 55 us to settle within a few microvolts, as the soft-start
+* en rises at 1 us. At ss_cold vfb takes up to about 70 us to settle within a few microvolts, as the soft-start
 * ramp rises on past vref and its input device lets go of the error amplifier's tail.
-tran 20n 60u
+tran 20n 80u
 
 * FIGURES
 * In closed loop vfb - vref is the loop's input-referred offset, which the divider's own mismatch does not enter.
-* The offset must hold still from 50 to 60 us, and 0.046 V is half of degen at tt, as in the psr bench.
+* The offset must hold still from 70 to 80 us, and 0.046 V is half of degen at tt, as in the psr bench.
 let time_end = time[length(time) - 1]
-if time_end < 59.99u
-  echo "amplifier_offset: the transient stopped at $&time_end s, before the window 58 to 60 us"
+if time_end < 79.99u
+  echo "amplifier_offset: the transient stopped at $&time_end s, before the window 78 to 80 us"
 else
   let offset = v(xdut.vfb) - v(vref)
-  meas tran vout_v avg v(vout) from=58u to=60u
-  meas tran degen_v avg v(xdut.xbias.degen) from=58u to=60u
-  meas tran offset_early avg offset from=50u to=52u
-  meas tran offset_late avg offset from=58u to=60u
+  meas tran vout_v avg v(vout) from=78u to=80u
+  meas tran degen_v avg v(xdut.xbias.degen) from=78u to=80u
+  meas tran offset_early avg offset from=70u to=72u
+  meas tran offset_late avg offset from=78u to=80u
   let drift = abs(offset_late - offset_early)
   let good = 1
   if vout_v < 1.164
@@ -61,7 +61,7 @@ else
   end
   if drift > 10u
     let good = 0
-    echo "amplifier_offset: the offset moved by $&drift V from 50 to 60 us"
+    echo "amplifier_offset: the offset moved by $&drift V from 70 to 80 us"
   end
   if good
     let offset_input = 1000*offset_late

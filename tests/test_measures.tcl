@@ -188,7 +188,7 @@ test output-error-early-stop {a transient that stops at 56 us prints no figure} 
 } -cleanup { file delete -force $path } -result {}
 
 # AMPLIFIER OFFSET
-set offset_vfb "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.400498 58.99u 0.400498 59.01u 0.400502)"
+set offset_vfb "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 69.99u 0.39 70u 0.400498 78.99u 0.400498 79.01u 0.400502)"
 
 test offset-known {vfb 0.5 mV above vref reads 1.5 mV at vout} -body {
     set result [figures $cases/measure_amplifier_offset.sp]
@@ -196,12 +196,12 @@ test offset-known {vfb 0.5 mV above vref reads 1.5 mV at vout} -body {
 } -result {1 1}
 test offset-below {vfb 0.5 mV below vref reads -1.5 mV at vout} -body {
     set path [variant amplifier_offset [list $offset_vfb \
-        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.399502 58.99u 0.399502 59.01u 0.399498)"]]
+        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 69.99u 0.39 70u 0.399502 78.99u 0.399502 79.01u 0.399498)"]]
     close_to [dict get [figures $path] offset_vout_mv] -1.5 0.003
 } -cleanup { file delete -force $path } -result 1
-test offset-drift {vfb that moves by 20 uV from 50 to 60 us gives 999} -body {
+test offset-drift {vfb that moves by 20 uV from 70 to 80 us gives 999} -body {
     set path [variant amplifier_offset [list $offset_vfb \
-        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 49.99u 0.39 50u 0.40048 58.99u 0.40048 59.01u 0.40052)"]]
+        "vnode_vfb xdut.vfb 0 pwl(0 0 20u 0.39 69.99u 0.39 70u 0.40048 78.99u 0.40048 79.01u 0.40052)"]]
     dict get [figures $path] offset_vout_mv
 } -cleanup { file delete -force $path } -result 999
 test offset-dead {an output held at 0 V gives 999} -body {
@@ -216,8 +216,8 @@ test offset-no-bias {degen at 0.02 V, below half, gives 999} -body {
     set path [variant amplifier_offset {"vnode_degen xdut.xbias.degen 0 0.09" "vnode_degen xdut.xbias.degen 0 0.02"}]
     dict get [figures $path] offset_vout_mv
 } -cleanup { file delete -force $path } -result 999
-test offset-early-stop {a transient that stops at 56 us prints no figure} -body {
-    set path [variant amplifier_offset {"tran 20n 60u" "tran 20n 56u"}]
+test offset-early-stop {a transient that stops at 76 us prints no figure} -body {
+    set path [variant amplifier_offset {"tran 20n 80u" "tran 20n 76u"}]
     printed [figures $path] {offset_input_mv offset_vout_mv}
 } -cleanup { file delete -force $path } -result {}
 test offset-no-vfb {an unsaved vfb prints no figure} -body {
