@@ -31,6 +31,38 @@ proc instance_lines {text} {
     return $lines
 }
 
+# The text of a deck from the line $first up to the line $last; an error if either is missing.
+proc deck_section {path first last} {
+    set text [slurp $path]
+    set from [string first "$first\n" $text]
+    set to [string first "\n$last\n" $text $from]
+    if {$from < 0 || $to < 0} { error "$path: no section from '$first' to '$last'" }
+    return [string range $text $from $to]
+}
+
+# The counts of instance lines in the top level and in a bench's own copy, and the top level's lines that
+# the copy lacks, with vss as 0.
+# breaks maps a cell to {position net}, the word that the bench moves onto its break.
+proc missing_instances {top copy breaks} {
+    set copied [instance_lines [slurp $copy]]
+    set lines [instance_lines [slurp $top]]
+    set missing {}
+    foreach words $lines {
+        set expected {}
+        foreach word $words {
+            if {$word eq "vss"} { set word 0 }
+            lappend expected $word
+        }
+        set cell [lindex $expected end]
+        if {[dict exists $breaks $cell]} {
+            lassign [dict get $breaks $cell] position net
+            set expected [lreplace $expected $position $position $net]
+        }
+        if {$expected ni $copied} { lappend missing $expected }
+    }
+    return [list [llength $lines] [llength $copied] $missing]
+}
+
 # Runs ngspice on a deck; returns its figures as a dict.
 # A figure is a line starting 'name = number', as echo and meas print them.
 # A missing deck or a failed run is an error.

@@ -99,37 +99,13 @@ test dynamic-bias-missing {a missing deck fails} -body {
 
 # --- the bench measures as this deck does
 # The shared text runs from the breaks to .endc, so the breaks, the guard and the return ratio are the bench's own.
-proc shared_section {path} {
-    set text [slurp $path]
-    set from [string first "* BREAKS\n" $text]
-    set to [string first "\n.endc\n" $text $from]
-    if {$from < 0 || $to < 0} { error "$path: no section from '* BREAKS' to '.endc'" }
-    return [string range $text $from $to]
-}
 test dynamic-bias-same-section {benches/dynamic_bias.sp holds the tested section unchanged} -body {
-    string equal [shared_section $root/benches/dynamic_bias.sp] [shared_section $deck]
+    string equal [deck_section $root/benches/dynamic_bias.sp "* BREAKS" .endc] [deck_section $deck "* BREAKS" .endc]
 } -result 1
 
 # TOP LEVEL COPY
 test dynamic-bias-top-copy {the dynamic-bias deck instantiates every block of the top level on the same nets, but for its two breaks} -body {
-    set top [instance_lines [slurp $root/spice/hogtide.spice]]
-    set copy [instance_lines [slurp $root/benches/dynamic_bias.sp]]
-    set missing {}
-    foreach words $top {
-        set expected {}
-        foreach word $words {
-            if {$word eq "vss"} { set word 0 }
-            lappend expected $word
-        }
-        if {[lindex $expected end] eq "error_amp"} {
-            set expected [lreplace $expected 5 5 in_vfb]
-        }
-        if {[lindex $expected end] eq "pass_device"} {
-            set expected [lreplace $expected 4 4 sense_pass]
-        }
-        if {$expected ni $copy} { lappend missing $expected }
-    }
-    list [llength $top] [llength $copy] $missing
+    missing_instances $root/spice/hogtide.spice $root/benches/dynamic_bias.sp {error_amp {5 in_vfb} pass_device {4 sense_pass}}
 } -result {6 6 {}}
 
 cleanupTests

@@ -28,14 +28,6 @@ proc close_to {value target tolerance} {
     expr {abs($value - $target) <= $tolerance}
 }
 
-# The FIGURES section of a deck, up to its .endc.
-proc measure_section {path} {
-    set text [slurp $path]
-    set from [string first "* FIGURES\n" $text]
-    set to [string first "\n.endc\n" $text $from]
-    if {$from < 0 || $to < 0} { error "$path: no section from '* FIGURES' to '.endc'" }
-    return [string range $text $from $to]
-}
 
 # STARTUP
 set known_vout "voutput vout 0 pwl(0 0 4u 0 14u 1.2 16u 1.26 22u 1.2)"
@@ -400,7 +392,7 @@ test measure-missing {a missing deck fails} -body {
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
 foreach bench {startup load_step load_reg regulation quiescent output_error amplifier_offset noise dropout_recovery line_step power_up} {
     test measure-same-section-$bench "benches/$bench.sp holds the tested section unchanged" -body {
-        string equal [measure_section $root/benches/$bench.sp] [measure_section $cases/measure_$bench.sp]
+        string equal [deck_section $root/benches/$bench.sp "* FIGURES" .endc] [deck_section $cases/measure_$bench.sp "* FIGURES" .endc]
     } -result 1
 }
 

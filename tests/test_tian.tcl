@@ -150,38 +150,14 @@ test tian-missing {a missing deck fails} -body {
 } -returnCodes error -match glob -result {*no_such_deck.sp: no such deck}
 
 # --- the bench measures as this deck does
-proc tian_section {path} {
-    set text [slurp $path]
-    set from [string first "* LOOP GAIN BY TIAN\n" $text]
-    set to [string first "* FIGURES\n" $text]
-    if {$from < 0 || $to < $from} { error "$path: no section from '* LOOP GAIN BY TIAN' to '* FIGURES'" }
-    return [string range $text $from [expr {$to - 1}]]
-}
 test tian-same-section {benches/stability.sp holds the tested section unchanged} -body {
-    string equal [tian_section $root/benches/stability.sp] [tian_section $deck]
+    string equal [deck_section $root/benches/stability.sp "* LOOP GAIN BY TIAN" "* FIGURES"] [deck_section $deck "* LOOP GAIN BY TIAN" "* FIGURES"]
 } -result 1
 
 # TOP LEVEL COPY
 # The stability deck breaks the loop in its own copy of the top level, so that copy must follow spice/hogtide.spice.
 test tian-top-copy {the stability deck instantiates every block of the top level on the same nets} -body {
-    set top [instance_lines [slurp $root/spice/hogtide.spice]]
-    set copy [instance_lines [slurp $root/benches/stability.sp]]
-    set missing {}
-    foreach words $top {
-        set expected {}
-        foreach word $words {
-            if {$word eq "vss"} { set word 0 }
-            lappend expected $word
-        }
-        if {[lindex $expected end] eq "error_amp"} {
-            set expected [lreplace $expected 5 5 in_vfb]
-        }
-        if {[lindex $expected end] eq "pass_device"} {
-            set expected [lreplace $expected 2 2 in_gate]
-        }
-        if {$expected ni $copy} { lappend missing $expected }
-    }
-    list [llength $top] [llength $copy] $missing
+    missing_instances $root/spice/hogtide.spice $root/benches/stability.sp {error_amp {5 in_vfb} pass_device {2 in_gate}}
 } -result {6 6 {}}
 
 cleanupTests
