@@ -1,3 +1,6 @@
+package require tcltest
+namespace import tcltest::*
+
 # A file's text.
 proc slurp {path} {
     set f [open $path r]
@@ -21,6 +24,11 @@ proc deck_variant {deck changes prefix} {
     return $path
 }
 set deck_count 0
+
+# A copy of the test's known-loop deck, $::deck, with each {old new} line replaced.
+proc known_variant {changes} {
+    deck_variant $::deck $changes $::deck_prefix
+}
 
 # The instance lines of a netlist's text, each as its list of words.
 proc instance_lines {text} {

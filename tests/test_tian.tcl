@@ -1,15 +1,8 @@
-package require tcltest
-namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set deck $here/cases/tian_known_loop.sp
-
+set deck_prefix tian
 source [file join $here deck_lib.tcl]
-
-# A copy of the known-loop deck with each {old new} line replaced.
-proc variant {changes} {
-    deck_variant $::deck $changes tian
-}
 
 # The deck's figures; a missing gain, margin or floor is an error.
 proc figures {path} {
@@ -81,7 +74,7 @@ test tian-floor {the phase floor of two poles is the phase at unity gain within 
 
 # --- three poles at 100 kHz: the phase passes -180 degrees before unity gain
 test tian-wrapped {a margin below zero and a floor below -180 degrees are measured through the wrapped phase} -body {
-    set path [variant {
+    set path [known_variant {
         "c1 pole1 0 15.9155n" "c1 pole1 0 1.59155n"
         "c2 pole2 0 159.155p" "c2 pole2 0 1.59155n"
         "ebuffer out 0 pole2 0 1" "g3 0 pole3 pole2 0 1m\nr3 pole3 0 1k\nc3 pole3 0 1.59155n\nebuffer out 0 pole3 0 1"
@@ -102,7 +95,7 @@ set conditional_loop {
     "ebuffer out 0 pole2 0 1" "g3 0 pole3 pole2 0 1\nr3 pole3 0 1k\nc3 pole3 0 159.155n\nelead1 drive1 0 pole3 0 1\nrlead1 drive1 lead1 99k\nclead1 drive1 lead1 321.53p\nrshunt1 lead1 0 1k\nelead2 drive2 0 lead1 0 1\nrlead2 drive2 lead2 99k\nclead2 drive2 lead2 321.53p\nrshunt2 lead2 0 1k\nebuffer out 0 lead2 0 6e5"
 }
 test tian-conditional {a conditionally stable loop reads its floor below -180 degrees and its margin, each within 1 degree} -body {
-    set path [variant $conditional_loop]
+    set path [known_variant $conditional_loop]
     set result [figures $path]
     set floor [dict get $result phase_floor_deg]
     set poles {10 100 1e3 5e5 5e5}
@@ -113,7 +106,7 @@ test tian-conditional {a conditionally stable loop reads its floor below -180 de
 
 # --- slow poles: two at 0.1 Hz turn the phase past 90 degrees before 1 Hz
 test tian-slow-poles {a loop with two poles at 0.1 Hz and gain 50 reads its margin and floor from 1 mHz} -body {
-    set path [variant {
+    set path [known_variant {
         "c1 pole1 0 15.9155n" "c1 pole1 0 1.59155m"
         "c2 pole2 0 159.155p" "c2 pole2 0 1.59155m"
     }]
@@ -123,7 +116,7 @@ test tian-slow-poles {a loop with two poles at 0.1 Hz and gain 50 reads its marg
         [close_to [dict get $result phase_floor_deg] [known_floor 50 {0.1 0.1}] 1]
 } -cleanup { file delete -force $path } -result {1 1 1}
 test tian-slow-positive {a positive loop with gain 5000 and two poles at 0.1 Hz, whose phase at 1 Hz is within 90 degrees of zero, fails} -body {
-    set path [variant {
+    set path [known_variant {
         "g1 pole1 0 in_vfb 0 10m" "g1 pole1 0 in_vfb 0 1"
         "c1 pole1 0 15.9155n" "c1 pole1 0 1.59155m"
         "g2 0 pole2 pole1 0 10m" "g2 pole2 0 pole1 0 10m"
@@ -136,12 +129,12 @@ test tian-slow-positive {a positive loop with gain 5000 and two poles at 0.1 Hz,
 
 # --- faults
 test tian-positive {a positive loop gets no positive margin and a failing floor} -body {
-    set path [variant {"g2 0 pole2 pole1 0 10m" "g2 pole2 0 pole1 0 10m"}]
+    set path [known_variant {"g2 0 pole2 pole1 0 10m" "g2 pole2 0 pole1 0 10m"}]
     set result [figures $path]
     list [expr {[dict get $result phase_margin_deg] <= 0}] [expr {[dict get $result phase_floor_deg] < -180}]
 } -cleanup { file delete -force $path } -result {1 1}
 test tian-no-crossing {a loop gain below 1 gets no positive margin and a failing floor} -body {
-    set path [variant {"r1 pole1 0 1k" "r1 pole1 0 10"}]
+    set path [known_variant {"r1 pole1 0 1k" "r1 pole1 0 10"}]
     set result [figures $path]
     list [expr {[dict get $result phase_margin_deg] <= 0}] [expr {[dict get $result phase_floor_deg] < -180}]
 } -cleanup { file delete -force $path } -result {1 1}
