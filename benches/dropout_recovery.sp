@@ -7,8 +7,8 @@ Peak of the regulator's output on recovery from a dip of its input into dropout
 vsupply source_vin 0 pwl(0 {vdd} 30u {vdd} 31u 1.25 51u 1.25 52u {vdd})
 rsupply source_vin wire_vin 0.5
 lsupply wire_vin vin 1n
-* en is driven from its own source, so it holds its level through the dip.
-venable source_en 0 pwl(0 0 1u 0 1.1u {vdd})
+* en is input-level logic, so once high it follows the input through the dip.
+venable source_en 0 pwl(0 0 1u 0 1.1u {vdd} 30u {vdd} 31u 1.25 51u 1.25 52u {vdd})
 renable source_en en 1k
 vreference source_vref 0 {vref}
 rreference source_vref vref 1k

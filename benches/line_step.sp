@@ -6,7 +6,8 @@ Output excursion of the regulator for an input step from 1.5 to 2.0 V and back
 vsupply source_vin 0 pwl(0 {vdd} 30u {vdd} 31u 2.0 40u 2.0 41u {vdd})
 rsupply source_vin wire_vin 0.5
 lsupply wire_vin vin 1n
-venable source_en 0 pwl(0 0 1u 0 1.1u {vdd})
+* en is input-level logic, so once high it follows the input through the step.
+venable source_en 0 pwl(0 0 1u 0 1.1u {vdd} 30u {vdd} 31u 2.0 40u 2.0 41u {vdd})
 renable source_en en 1k
 vreference source_vref 0 {vref}
 rreference source_vref vref 1k

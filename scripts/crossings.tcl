@@ -5,6 +5,9 @@ set note doc/crossings.rst
 set outroot build/signoff/crossings
 set sweep {--at vdd=1.5,2.0 --at temp=-20,85}
 
+# The line step's deck steps its input to 2.0 V, so it has no step from a resting input of 2.0 V.
+set own_sweep {line_step {--at vdd=1.5 --at temp=-20,85}}
+
 # bench, and the block that it is the shortest bench of
 set benches {
     regulation "pass device and divider"
@@ -130,7 +133,8 @@ proc run_case {bench corner} {
     global config sweep outroot
     set out $outroot/$corner.$bench
     set log $outroot/$corner.$bench.log
-    set cmd [list signoff sim $config $bench --corner $corner {*}$sweep -j $::cores --out $out]
+    set at [expr {[dict exists $::own_sweep $bench] ? [dict get $::own_sweep $bench] : $sweep}]
+    set cmd [list signoff sim $config $bench --corner $corner {*}$at -j $::cores --out $out]
     lappend ::commands [join $cmd]
     puts "== [join $cmd]"
     flush stdout
@@ -264,7 +268,7 @@ proc add {args} { foreach line $args { lappend ::lines $line } }
 
 add "Crossings of the specification's ranges" "=======================================" ""
 add "This note is written by scripts/crossings.tcl (\`make crossings\`), so edit the script and not the note." ""
-add "We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through \`signoff sim\` of the configuration $config. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about $minutes [expr {$minutes == 1 ? "minute" : "minutes"}] on $cores [expr {$cores == 1 ? "core" : "cores"}]." ""
+add "We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V (line_step at 1.5 V only, since its deck steps the input to 2.0 V) and at -20 and 85 C, through \`signoff sim\` of the configuration $config. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about $minutes [expr {$minutes == 1 ? "minute" : "minutes"}] on $cores [expr {$cores == 1 ? "core" : "cores"}]." ""
 if {[llength $changed]} {
     add "The run used commit $commit with these uncommitted changes in xschem/, spice/, layout/, signoff/ and the bench decks:" ""
     foreach line $changed { add "- $line" }
@@ -304,7 +308,7 @@ foreach {corner process passives hbt defined} $cases {
 add ""
 
 add "How the sweep meets the rows" "----------------------------" ""
-add "- \`--at vdd=1.5,2.0 --at temp=-20,85\` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their \`at\` (psr_100k, undershoot, their stretch rows and the edge rows dropout_recovery, line_step_high, line_step_low, power_up_time and power_up_overshoot) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them."
+add "- \`--at vdd=1.5,2.0 --at temp=-20,85\` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their \`at\` (psr_100k, undershoot, their stretch rows and the edge rows dropout_recovery, power_up_time and power_up_overshoot) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them. At 2.0 V dropout_recovery dips from 2.0 to 1.25 V and back, and power_up ramps the input from 0 to 2.0 V in 10 us."
 add "- \`--corner\` replaces each row's corners, so regulation_tt, which the specification holds at tt alone, ran at every case."
 add "- The loads are the rows' own. Rows with \`iload\` in their \`at\` ran at each of those loads, and load_step runs its own 0.1 to 10 mA program."
 add "- A stretch row gates nothing and is printed for reference." ""

@@ -29,9 +29,6 @@ C {sg13g2_pr/cap_cmim.sym} 3020 150 0 0 {name=CR model=cap_cmim w=100u l=100u m=
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 150 0 0 {name=MNR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/capa.sym} 860 250 0 0 {name=cwire_nbias m=1 value=5f}
 C {devices/capa.sym} 1480 -20 0 0 {name=cwire_pbias m=1 value=5f}
-C {sg13g2_pr/cap_cmim.sym} 1580 -250 0 0 {name=CPB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -280 0 0 {name=l40 lab=vin}
-C {devices/lab_pin.sym} 1580 -220 0 0 {name=l41 lab=pbias}
 C {devices/capa.sym} 1940 30 0 0 {name=cwire_st m=1 value=2f}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l1 lab=enb}
 C {devices/lab_pin.sym} 1100 150 0 1 {name=l2 lab=vss}
@@ -112,8 +109,6 @@ N 3220 150 3220 400 {lab=vss}
 T {ENABLE INVERTER} 100 -490 0 0 0.4 0.4 {}
 T {BETA MULTIPLIER} 560 -490 0 0 0.4 0.4 {}
 T {LEVEL START-UP} 1760 -490 0 0 0.4 0.4 {}
-T {CPB: 1 pF holds pbias to vin
-through fast input edges} 1610 -300 0 0 0.25 0.25 {}
 T {SOFT-START RAMP} 2940 -490 0 0 0.4 0.4 {}
 T {mirror ratio 8 in weak inversion over 125 kohm, 0.74 uA a branch at tt} 560 -450 0 0 0.25 0.25 {}
 T {a weak pull-up against twice the nbias branch, off at every corner up to 2.0 V} 1760 -450 0 0 0.25 0.25 {}
