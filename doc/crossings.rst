@@ -3,9 +3,9 @@ Crossings of the specification's ranges
 
 This note is written by scripts/crossings.tcl (`make crossings`), so edit the script and not the note.
 
-We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V and at -20 and 85 C, through `signoff sim` of the configuration benches/crossings.toml. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about 45 minutes on 2 cores.
+We ran the shortest bench of each block once, outside CI, at the crossings that the specification's ranges allow. Each bench ran at six cases of transistor and passive corners, and in each case at an input of 1.5 and 2.0 V (line_step at 1.5 V only, since its deck steps the input to 2.0 V) and at -20 and 85 C, through `signoff sim` of the configuration benches/crossings.toml. The named corners leave these cases out, so we run them once to find any case where a block stops working or misses a row. The calls took about 21 minutes on 7 cores.
 
-The run used commit 3539008, with no uncommitted change in xschem/, spice/, layout/, signoff/ or the bench decks.
+The run used commit 2a78c47, with no uncommitted change in xschem/, spice/, layout/, signoff/ or the bench decks.
 
 The netlists were no older than their schematics, and the netlists, layouts, top level, decks and configurations were the same at the end of the run as at its start.
 
@@ -24,6 +24,14 @@ The netlists were no older than their schematics, and the netlists, layouts, top
      - bias and its start-up
    * - load_step
      - the load step
+   * - dynamic_bias
+     - the driver's dynamic-bias loop
+   * - dropout_recovery
+     - the booster's anti-windup
+   * - line_step
+     - the line step
+   * - power_up
+     - power-up with en tied to the input
 
 The figures are from the extracted layouts of booster, error_amp (netlists that signoff extracted, in each run's netlists folder) with the schematics of bias, divider, output_cap, pass_device.
 
@@ -80,7 +88,7 @@ The corners ss_cold, ss_hot and ff_hot are the specification's, and ff_wcs, tt_w
 How the sweep meets the rows
 ----------------------------
 
-- `--at vdd=1.5,2.0 --at temp=-20,85` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their `at` (psr_100k, undershoot and their stretch rows) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them.
+- `--at vdd=1.5,2.0 --at temp=-20,85` replaces the corner's input and temperature and also a row's own. The rows that fix the input at 1.5 V in their `at` (psr_100k, undershoot, their stretch rows and the edge rows dropout_recovery, power_up_time and power_up_overshoot) therefore ran and were judged at 2.0 V as well, outside the condition that the specification states for them. At 2.0 V dropout_recovery dips from 2.0 to 1.25 V and back, and power_up ramps the input from 0 to 2.0 V in 10 us.
 - `--corner` replaces each row's corners, so regulation_tt, which the specification holds at tt alone, ran at every case.
 - The loads are the rows' own. Rows with `iload` in their `at` ran at each of those loads, and load_step runs its own 0.1 to 10 mA program.
 - A stretch row gates nothing and is printed for reference.
@@ -217,7 +225,7 @@ psr
      - Verdict
    * - ss_cold
      - psr_100k
-     - -39.676 dB
+     - -39.385 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -225,7 +233,7 @@ psr
      - met on the schematic
    * - ss_cold
      - psr_100k_stretch
-     - -39.676 dB
+     - -39.385 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -233,7 +241,7 @@ psr
      - met on the schematic (stretch)
    * - ss_hot
      - psr_100k
-     - -43.156 dB
+     - -43.166 dB
      - 1.5
      - 85.0
      - 0 mA
@@ -241,7 +249,7 @@ psr
      - met on the schematic
    * - ss_hot
      - psr_100k_stretch
-     - -43.156 dB
+     - -43.166 dB
      - 1.5
      - 85.0
      - 0 mA
@@ -249,7 +257,7 @@ psr
      - met on the schematic (stretch)
    * - ff_hot
      - psr_100k
-     - -48.038 dB
+     - -47.317 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -257,7 +265,7 @@ psr
      - met on the schematic
    * - ff_hot
      - psr_100k_stretch
-     - -48.038 dB
+     - -47.317 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -265,7 +273,7 @@ psr
      - met on the schematic (stretch)
    * - ff_wcs
      - psr_100k
-     - -42.246 dB
+     - -41.38 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -273,7 +281,7 @@ psr
      - met on the schematic
    * - ff_wcs
      - psr_100k_stretch
-     - -42.246 dB
+     - -41.38 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -281,7 +289,7 @@ psr
      - met on the schematic (stretch)
    * - tt_wcs
      - psr_100k
-     - -41.234 dB
+     - -40.565 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -289,7 +297,7 @@ psr
      - met on the schematic
    * - tt_wcs
      - psr_100k_stretch
-     - -41.234 dB
+     - -40.565 dB
      - 1.5
      - 85.0
      - 10 mA
@@ -297,18 +305,18 @@ psr
      - met on the schematic (stretch)
    * - tt_bcs
      - psr_100k
-     - -46.607 dB
+     - -46.557 dB
      - 1.5
      - 85.0
-     - 0 mA
+     - 10 mA
      - at most -26
      - met on the schematic
    * - tt_bcs
      - psr_100k_stretch
-     - -46.607 dB
+     - -46.557 dB
      - 1.5
      - 85.0
-     - 0 mA
+     - 10 mA
      - at most -32
      - met on the schematic (stretch)
 
@@ -328,7 +336,7 @@ stability
      - Verdict
    * - ss_cold
      - phase_margin
-     - 59.212 deg
+     - 59.277 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -336,63 +344,95 @@ stability
      - met on the schematic
    * - ss_cold
      - phase_margin_gate
-     - 51.504 deg
+     - 51.263 deg
      - 2.0
      - 85.0
      - 0 mA
      - at least 45
      - met on the schematic
-   * - ss_hot
-     - phase_margin
-     - 51.97 deg
-     - 2.0
-     - 85.0
-     - 0 mA
-     - at least 45
-     - met on the schematic
-   * - ss_hot
-     - phase_margin_gate
-     - 50.395 deg
-     - 2.0
-     - 85.0
-     - 0 mA
-     - at least 45
-     - met on the schematic
-   * - ff_hot
-     - phase_margin
-     - 50.28 deg
-     - 2.0
-     - 85.0
-     - 0 mA
-     - at least 45
-     - met on the schematic
-   * - ff_hot
-     - phase_margin_gate
-     - 49.353 deg
-     - 2.0
-     - 85.0
-     - 0 mA
-     - at least 45
-     - met on the schematic
-   * - ff_wcs
-     - phase_margin
-     - -99 deg
+   * - ss_cold
+     - phase_floor
+     - -172.64 deg
      - 2.0
      - -20.0
      - 1 mA
+     - at least -180
+     - met on the schematic
+   * - ss_hot
+     - phase_margin
+     - 52.006 deg
+     - 2.0
+     - 85.0
+     - 0 mA
      - at least 45
-     - missed on the schematic
+     - met on the schematic
+   * - ss_hot
+     - phase_margin_gate
+     - 50.182 deg
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at least 45
+     - met on the schematic
+   * - ss_hot
+     - phase_floor
+     - -172.61 deg
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -180
+     - met on the schematic
+   * - ff_hot
+     - phase_margin
+     - 50.412 deg
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at least 45
+     - met on the schematic
+   * - ff_hot
+     - phase_margin_gate
+     - 48.784 deg
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at least 45
+     - met on the schematic
+   * - ff_hot
+     - phase_floor
+     - -172.4 deg
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -180
+     - met on the schematic
+   * - ff_wcs
+     - phase_margin
+     - 57.568 deg
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at least 45
+     - met on the schematic
    * - ff_wcs
      - phase_margin_gate
-     - 50.523 deg
+     - 49.737 deg
      - 2.0
      - 85.0
      - 0 mA
      - at least 45
      - met on the schematic
+   * - ff_wcs
+     - phase_floor
+     - -172.4 deg
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -180
+     - met on the schematic
    * - tt_wcs
      - phase_margin
-     - 58.29 deg
+     - 58.414 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -400,15 +440,23 @@ stability
      - met on the schematic
    * - tt_wcs
      - phase_margin_gate
-     - 50.912 deg
+     - 50.445 deg
      - 2.0
      - 85.0
      - 0 mA
      - at least 45
      - met on the schematic
+   * - tt_wcs
+     - phase_floor
+     - -172.51 deg
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -180
+     - met on the schematic
    * - tt_bcs
      - phase_margin
-     - 51.022 deg
+     - 51.098 deg
      - 2.0
      - 85.0
      - 0 mA
@@ -416,11 +464,19 @@ stability
      - met on the schematic
    * - tt_bcs
      - phase_margin_gate
-     - 49.643 deg
+     - 49.273 deg
      - 2.0
      - 85.0
      - 0 mA
      - at least 45
+     - met on the schematic
+   * - tt_bcs
+     - phase_floor
+     - -172.5 deg
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -180
      - met on the schematic
 
 startup
@@ -439,7 +495,7 @@ startup
      - Verdict
    * - ss_cold
      - startup_time
-     - 13.758 us
+     - 13.736 us
      - 1.5
      - -20.0
      - 0 mA
@@ -448,46 +504,46 @@ startup
    * - ss_cold
      - startup_overshoot
      - 8.3396e-05 %
-     - 1.5
-     - 85.0
-     - 0 mA
-     - at most 5
-     - met on the schematic
-   * - ss_hot
-     - startup_time
-     - 6.9358 us
-     - 1.5
-     - -20.0
-     - 0 mA
-     - at most 20
-     - met on the schematic
-   * - ss_hot
-     - startup_overshoot
-     - 0 %
-     - 1.5
-     - -20.0
-     - 0 mA
-     - at most 5
-     - met on the schematic
-   * - ff_hot
-     - startup_time
-     - 6.6935 us
-     - 1.5
-     - -20.0
-     - 0 mA
-     - at most 20
-     - met on the schematic
-   * - ff_hot
-     - startup_overshoot
-     - 0.0022523 %
      - 2.0
      - 85.0
+     - 10 mA
+     - at most 5
+     - met on the schematic
+   * - ss_hot
+     - startup_time
+     - 6.9341 us
+     - 1.5
+     - -20.0
      - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ss_hot
+     - startup_overshoot
+     - 0 %
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
+   * - ff_hot
+     - startup_time
+     - 6.6733 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ff_hot
+     - startup_overshoot
+     - 0.0040021 %
+     - 1.5
+     - -20.0
+     - 10 mA
      - at most 5
      - met on the schematic
    * - ff_wcs
      - startup_time
-     - 13.621 us
+     - 13.581 us
      - 1.5
      - -20.0
      - 0 mA
@@ -495,15 +551,15 @@ startup
      - met on the schematic
    * - ff_wcs
      - startup_overshoot
-     - 0 %
+     - 8.3384e-05 %
      - 1.5
-     - -20.0
-     - 0 mA
+     - 85.0
+     - 10 mA
      - at most 5
      - met on the schematic
    * - tt_wcs
      - startup_time
-     - 13.738 us
+     - 13.705 us
      - 1.5
      - -20.0
      - 0 mA
@@ -512,14 +568,14 @@ startup
    * - tt_wcs
      - startup_overshoot
      - 8.3369e-05 %
-     - 1.5
+     - 2.0
      - -20.0
      - 10 mA
      - at most 5
      - met on the schematic
    * - tt_bcs
      - startup_time
-     - 6.7535 us
+     - 6.7485 us
      - 1.5
      - -20.0
      - 0 mA
@@ -527,10 +583,10 @@ startup
      - met on the schematic
    * - tt_bcs
      - startup_overshoot
-     - 0 %
-     - 1.5
-     - -20.0
-     - 0 mA
+     - 0.00016687 %
+     - 2.0
+     - 85.0
+     - 10 mA
      - at most 5
      - met on the schematic
 
@@ -550,7 +606,7 @@ load_step
      - Verdict
    * - ss_cold
      - undershoot
-     - 27.515 mV
+     - 27.258 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -558,7 +614,7 @@ load_step
      - met on the schematic
    * - ss_cold
      - undershoot_stretch
-     - 27.515 mV
+     - 27.258 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -566,7 +622,7 @@ load_step
      - met on the schematic (stretch)
    * - ss_hot
      - undershoot
-     - 24.546 mV
+     - 24.261 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -574,7 +630,7 @@ load_step
      - met on the schematic
    * - ss_hot
      - undershoot_stretch
-     - 24.546 mV
+     - 24.261 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -582,7 +638,7 @@ load_step
      - met on the schematic (stretch)
    * - ff_hot
      - undershoot
-     - 24.632 mV
+     - 24.255 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -590,7 +646,7 @@ load_step
      - met on the schematic
    * - ff_hot
      - undershoot_stretch
-     - 24.632 mV
+     - 24.255 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -598,7 +654,7 @@ load_step
      - met on the schematic (stretch)
    * - ff_wcs
      - undershoot
-     - 28.059 mV
+     - 27.578 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -606,7 +662,7 @@ load_step
      - met on the schematic
    * - ff_wcs
      - undershoot_stretch
-     - 28.059 mV
+     - 27.578 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -614,7 +670,7 @@ load_step
      - met on the schematic (stretch)
    * - tt_wcs
      - undershoot
-     - 27.753 mV
+     - 27.396 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -622,7 +678,7 @@ load_step
      - met on the schematic
    * - tt_wcs
      - undershoot_stretch
-     - 27.753 mV
+     - 27.396 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -630,7 +686,7 @@ load_step
      - met on the schematic (stretch)
    * - tt_bcs
      - undershoot
-     - 24.463 mV
+     - 24.156 mV
      - 1.5
      - 85.0
      - the bench's own
@@ -638,27 +694,377 @@ load_step
      - met on the schematic
    * - tt_bcs
      - undershoot_stretch
-     - 24.463 mV
+     - 24.156 mV
      - 1.5
      - 85.0
      - the bench's own
      - at most 120
      - met on the schematic (stretch)
+
+dynamic_bias
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Worst
+     - vdd (V)
+     - temp (C)
+     - Load
+     - Limit
+     - Verdict
+   * - ss_cold
+     - dynamic_bias_loop
+     - -0.018319 
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -0.5
+     - met on the schematic
+   * - ss_hot
+     - dynamic_bias_loop
+     - -0.0075617 
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -0.5
+     - met on the schematic
+   * - ff_hot
+     - dynamic_bias_loop
+     - -0.018415 
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at least -0.5
+     - met on the schematic
+   * - ff_wcs
+     - dynamic_bias_loop
+     - -0.044048 
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at least -0.5
+     - met on the schematic
+   * - tt_wcs
+     - dynamic_bias_loop
+     - -0.026403 
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at least -0.5
+     - met on the schematic
+   * - tt_bcs
+     - dynamic_bias_loop
+     - -0.010537 
+     - 2.0
+     - -20.0
+     - 1 mA
+     - at least -0.5
+     - met on the schematic
+
+dropout_recovery
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Worst
+     - vdd (V)
+     - temp (C)
+     - Load
+     - Limit
+     - Verdict
+   * - ss_cold
+     - dropout_recovery
+     - 1.6255 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+   * - ss_hot
+     - dropout_recovery
+     - 1.434 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+   * - ff_hot
+     - dropout_recovery
+     - 1.4094 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+   * - ff_wcs
+     - dropout_recovery
+     - 1.5274 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+   * - tt_wcs
+     - dropout_recovery
+     - 1.5592 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+   * - tt_bcs
+     - dropout_recovery
+     - 1.4377 V
+     - 2.0
+     - -20.0
+     - 10 mA
+     - at most 1.26
+     - missed on the schematic
+
+line_step
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Worst
+     - vdd (V)
+     - temp (C)
+     - Load
+     - Limit
+     - Verdict
+   * - ss_cold
+     - line_step_high
+     - 1.204 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - ss_cold
+     - line_step_low
+     - 1.1946 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+   * - ss_hot
+     - line_step_high
+     - 1.2029 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - ss_hot
+     - line_step_low
+     - 1.1949 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+   * - ff_hot
+     - line_step_high
+     - 1.2023 V
+     - 1.5
+     - -20.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - ff_hot
+     - line_step_low
+     - 1.1958 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+   * - ff_wcs
+     - line_step_high
+     - 1.2036 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - ff_wcs
+     - line_step_low
+     - 1.1955 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+   * - tt_wcs
+     - line_step_high
+     - 1.2037 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - tt_wcs
+     - line_step_low
+     - 1.1951 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+   * - tt_bcs
+     - line_step_high
+     - 1.2024 V
+     - 1.5
+     - -20.0
+     - 10 mA
+     - at most 1.25
+     - met on the schematic
+   * - tt_bcs
+     - line_step_low
+     - 1.1953 V
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at least 1.15
+     - met on the schematic
+
+power_up
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Worst
+     - vdd (V)
+     - temp (C)
+     - Load
+     - Limit
+     - Verdict
+   * - ss_cold
+     - power_up_time
+     - 10.258 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ss_cold
+     - power_up_overshoot
+     - 0.00016674 %
+     - 2.0
+     - -20.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
+   * - ss_hot
+     - power_up_time
+     - 4.0561 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ss_hot
+     - power_up_overshoot
+     - 8.3447e-05 %
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 5
+     - met on the schematic
+   * - ff_hot
+     - power_up_time
+     - 3.0949 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ff_hot
+     - power_up_overshoot
+     - 8.342e-05 %
+     - 1.5
+     - 85.0
+     - 10 mA
+     - at most 5
+     - met on the schematic
+   * - ff_wcs
+     - power_up_time
+     - 9.7219 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - ff_wcs
+     - power_up_overshoot
+     - 8.3384e-05 %
+     - 2.0
+     - 85.0
+     - 10 mA
+     - at most 5
+     - met on the schematic
+   * - tt_wcs
+     - power_up_time
+     - 10.031 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - tt_wcs
+     - power_up_overshoot
+     - 8.3369e-05 %
+     - 2.0
+     - -20.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
+   * - tt_bcs
+     - power_up_time
+     - 3.5594 us
+     - 1.5
+     - -20.0
+     - 0 mA
+     - at most 20
+     - met on the schematic
+   * - tt_bcs
+     - power_up_overshoot
+     - 8.3433e-05 %
+     - 2.0
+     - 85.0
+     - 0 mA
+     - at most 5
+     - met on the schematic
 
 Misses
 ------
 
 Each miss gives the row's worst figure at its corner.
 
-- ff_wcs, stability, phase_margin: -99 deg at 2.0 V, -20.0 C, load 1 mA, against at least 45 (missed on the schematic, 12 values from -99 to 76.231, 2 outside)
+- ss_cold, dropout_recovery, dropout_recovery: 1.6255 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.2008 to 1.6255, 4 outside)
+- ss_hot, dropout_recovery, dropout_recovery: 1.434 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.2006 to 1.434, 2 outside)
+- ff_hot, dropout_recovery, dropout_recovery: 1.4094 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.2001 to 1.4094, 4 outside)
+- ff_wcs, dropout_recovery, dropout_recovery: 1.5274 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.2012 to 1.5274, 4 outside)
+- tt_wcs, dropout_recovery, dropout_recovery: 1.5592 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.201 to 1.5592, 4 outside)
+- tt_bcs, dropout_recovery, dropout_recovery: 1.4377 V at 2.0 V, -20.0 C, load 10 mA, against at most 1.26 (missed on the schematic, 8 values from 1.2 to 1.4377, 4 outside)
 
 Bench messages
 --------------
 
-- stability, ff_wcs_iload_0.001_temp_-20.0_vdd_2.0: loop gain at vfb: positive feedback, the phase is -94.9208 degrees at 1 Hz
-- stability, ff_wcs_iload_0.001_temp_-20.0_vdd_2.0: stability: no valid margin at vfb, phase_margin_deg printed as -99
-- stability, ff_wcs_iload_0.01_temp_-20.0_vdd_2.0: loop gain at vfb: positive feedback, the phase is -170.85 degrees at 1 Hz
-- stability, ff_wcs_iload_0.01_temp_-20.0_vdd_2.0: stability: no valid margin at vfb, phase_margin_deg printed as -99
+No bench printed a message about a failed window, operating point or loop in any run.
 
 Commands
 --------
@@ -667,33 +1073,57 @@ The note was made by `make netlists` and then `make crossings`, which ran these 
 
 ::
 
-   signoff sim benches/crossings.toml regulation --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_cold.regulation
-   signoff sim benches/crossings.toml regulation --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_hot.regulation
-   signoff sim benches/crossings.toml regulation --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_hot.regulation
-   signoff sim benches/crossings.toml regulation --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_wcs.regulation
-   signoff sim benches/crossings.toml regulation --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_wcs.regulation
-   signoff sim benches/crossings.toml regulation --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_bcs.regulation
-   signoff sim benches/crossings.toml psr --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_cold.psr
-   signoff sim benches/crossings.toml psr --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_hot.psr
-   signoff sim benches/crossings.toml psr --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_hot.psr
-   signoff sim benches/crossings.toml psr --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_wcs.psr
-   signoff sim benches/crossings.toml psr --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_wcs.psr
-   signoff sim benches/crossings.toml psr --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_bcs.psr
-   signoff sim benches/crossings.toml stability --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_cold.stability
-   signoff sim benches/crossings.toml stability --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_hot.stability
-   signoff sim benches/crossings.toml stability --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_hot.stability
-   signoff sim benches/crossings.toml stability --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_wcs.stability
-   signoff sim benches/crossings.toml stability --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_wcs.stability
-   signoff sim benches/crossings.toml stability --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_bcs.stability
-   signoff sim benches/crossings.toml startup --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_cold.startup
-   signoff sim benches/crossings.toml startup --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_hot.startup
-   signoff sim benches/crossings.toml startup --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_hot.startup
-   signoff sim benches/crossings.toml startup --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_wcs.startup
-   signoff sim benches/crossings.toml startup --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_wcs.startup
-   signoff sim benches/crossings.toml startup --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_bcs.startup
-   signoff sim benches/crossings.toml load_step --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_cold.load_step
-   signoff sim benches/crossings.toml load_step --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ss_hot.load_step
-   signoff sim benches/crossings.toml load_step --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_hot.load_step
-   signoff sim benches/crossings.toml load_step --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/ff_wcs.load_step
-   signoff sim benches/crossings.toml load_step --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_wcs.load_step
-   signoff sim benches/crossings.toml load_step --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 2 --out build/signoff/crossings/tt_bcs.load_step
+   signoff sim benches/crossings.toml regulation --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.regulation
+   signoff sim benches/crossings.toml regulation --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.regulation
+   signoff sim benches/crossings.toml regulation --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.regulation
+   signoff sim benches/crossings.toml regulation --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.regulation
+   signoff sim benches/crossings.toml regulation --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.regulation
+   signoff sim benches/crossings.toml regulation --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.regulation
+   signoff sim benches/crossings.toml psr --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.psr
+   signoff sim benches/crossings.toml psr --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.psr
+   signoff sim benches/crossings.toml psr --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.psr
+   signoff sim benches/crossings.toml psr --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.psr
+   signoff sim benches/crossings.toml psr --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.psr
+   signoff sim benches/crossings.toml psr --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.psr
+   signoff sim benches/crossings.toml stability --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.stability
+   signoff sim benches/crossings.toml stability --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.stability
+   signoff sim benches/crossings.toml stability --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.stability
+   signoff sim benches/crossings.toml stability --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.stability
+   signoff sim benches/crossings.toml stability --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.stability
+   signoff sim benches/crossings.toml stability --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.stability
+   signoff sim benches/crossings.toml startup --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.startup
+   signoff sim benches/crossings.toml startup --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.startup
+   signoff sim benches/crossings.toml startup --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.startup
+   signoff sim benches/crossings.toml startup --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.startup
+   signoff sim benches/crossings.toml startup --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.startup
+   signoff sim benches/crossings.toml startup --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.startup
+   signoff sim benches/crossings.toml load_step --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.load_step
+   signoff sim benches/crossings.toml load_step --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.load_step
+   signoff sim benches/crossings.toml load_step --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.load_step
+   signoff sim benches/crossings.toml load_step --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.load_step
+   signoff sim benches/crossings.toml load_step --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.load_step
+   signoff sim benches/crossings.toml load_step --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.load_step
+   signoff sim benches/crossings.toml dynamic_bias --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.dynamic_bias
+   signoff sim benches/crossings.toml dynamic_bias --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.dynamic_bias
+   signoff sim benches/crossings.toml dynamic_bias --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.dynamic_bias
+   signoff sim benches/crossings.toml dynamic_bias --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.dynamic_bias
+   signoff sim benches/crossings.toml dynamic_bias --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.dynamic_bias
+   signoff sim benches/crossings.toml dynamic_bias --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.dynamic_bias
+   signoff sim benches/crossings.toml dropout_recovery --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.dropout_recovery
+   signoff sim benches/crossings.toml dropout_recovery --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.dropout_recovery
+   signoff sim benches/crossings.toml dropout_recovery --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.dropout_recovery
+   signoff sim benches/crossings.toml dropout_recovery --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.dropout_recovery
+   signoff sim benches/crossings.toml dropout_recovery --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.dropout_recovery
+   signoff sim benches/crossings.toml dropout_recovery --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.dropout_recovery
+   signoff sim benches/crossings.toml line_step --corner ss_cold --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.line_step
+   signoff sim benches/crossings.toml line_step --corner ss_hot --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.line_step
+   signoff sim benches/crossings.toml line_step --corner ff_hot --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.line_step
+   signoff sim benches/crossings.toml line_step --corner ff_wcs --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.line_step
+   signoff sim benches/crossings.toml line_step --corner tt_wcs --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.line_step
+   signoff sim benches/crossings.toml line_step --corner tt_bcs --at vdd=1.5 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.line_step
+   signoff sim benches/crossings.toml power_up --corner ss_cold --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_cold.power_up
+   signoff sim benches/crossings.toml power_up --corner ss_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ss_hot.power_up
+   signoff sim benches/crossings.toml power_up --corner ff_hot --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_hot.power_up
+   signoff sim benches/crossings.toml power_up --corner ff_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/ff_wcs.power_up
+   signoff sim benches/crossings.toml power_up --corner tt_wcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_wcs.power_up
+   signoff sim benches/crossings.toml power_up --corner tt_bcs --at vdd=1.5,2.0 --at temp=-20,85 -j 7 --out build/signoff/crossings/tt_bcs.power_up
