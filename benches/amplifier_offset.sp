@@ -30,7 +30,8 @@ optran 0 1 1 0 10u 0
 * START-UP
 * en rises at 1 us. At ss_cold vfb takes up to about 70 us to settle within a few microvolts, as the soft-start
 * ramp rises on past vref and its input device lets go of the error amplifier's tail.
-tran 20n 80u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 20n 80u 0 500n
 
 * FIGURES
 * In closed loop vfb - vref is the loop's input-referred offset, which the divider's own mismatch does not enter.

@@ -32,7 +32,8 @@ optran 0 1 1 0 10u 0
 
 * START-UP AND STEP
 * en rises at 1 us. ss_cold settles by about 28 us, and by about 5 us after the step.
-tran 10n 100u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 10n 100u 0 500n
 
 * FIGURES
 let time_end = time[length(time) - 1]

@@ -30,7 +30,8 @@ optran 0 1 1 0 10u 0
 * START-UP
 * en rises at 1 us. The output is within 0.1 % by about 28 us at ss_cold, but its last millivolt takes up to
 * about 55 us there, as the soft-start ramp rises on past vref, so the window sits at the end of 60 us.
-tran 20n 60u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 20n 60u 0 500n
 
 * FIGURES
 let time_end = time[length(time) - 1]

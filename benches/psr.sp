@@ -46,8 +46,8 @@ let settled_degen = 0
 
 * SETTLED STATE FROM EN
 * op can find a live regulator where the real one stays dead, so the ac run must sit at the state that a transient from en reaches.
-* Only the final values are read, so a coarse 50 ns step does.
-tran 50n 40u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 50n 40u 0 500n
 let time_end = time[length(time) - 1]
 if time_end < 39.99u
   echo "psr: the transient from en stopped at $&time_end s, before the window 38 to 40 us"

@@ -25,7 +25,8 @@ optran 0 1 1 0 10u 0
 
 * START-UP
 * en rises at 1 us. The window from 35 to 40 us is settled at every corner.
-tran 10n 40u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 10n 40u 0 500n
 
 * FIGURES
 * vsupply feeds the regulator alone, so its current is the input current.

@@ -29,7 +29,8 @@ optran 0 1 1 0 10u 0
 
 * START-UP
 * en rises at 1 us. The last 2 us are the settled window, which ss_cold reaches by about 28 us.
-tran 10n 40u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 10n 40u 0 500n
 
 * FIGURES
 let time_end = time[length(time) - 1]

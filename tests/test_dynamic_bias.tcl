@@ -83,7 +83,7 @@ test dynamic-bias-degen-disagrees {an op degen of 0.09 V and a transient one of 
     ratio $path
 } -cleanup { file delete -force $path } -result -99
 test dynamic-bias-early-stop {a transient that stops at 35 us prints -99} -body {
-    set path [known_variant {"tran 50n 40u" "tran 50n 35u"}]
+    set path [known_variant {"tran 50n 40u 0 500n" "tran 50n 35u 0 500n"}]
     ratio $path
 } -cleanup { file delete -force $path } -result -99
 test dynamic-bias-missing {a missing deck fails} -body {

@@ -59,8 +59,8 @@ alter lvfb 1e-12
 alter cvfb 1e-18
 alter lsense 1e-12
 alter csense 1e-18
-* Only the final values are read, so a coarse 50 ns step does.
-tran 50n 40u
+* Only settled values are read, so the step may grow to 500 ns once the start-up is over.
+tran 50n 40u 0 500n
 let time_end = time[length(time) - 1]
 if time_end < 39.99u
   echo "dynamic_bias: the transient from en stopped at $&time_end s, before the window 38 to 40 us"
