@@ -28,7 +28,7 @@ The pins are those of the top level, the subcircuit hogtide in the top-level net
      - Regulated 1.2 V output, 0 to 10 mA. The 200 pF output capacitor is on chip.
    * - en
      - input
-     - Enable, active high, logic at the input's level. With en low every block is off.
+     - Enable, active high, logic at the input's level. With en low every block is off. en high must be no more than 0.4 V below vin, since en drives PMOS switches directly. At ff_wcs, 85 C, 2.0 V in, the regulator started with en at 1.6 V and not at 1.5 V (plain ngspice runs, core extracted, at 2a78c47).
    * - vref
      - input
      - Reference of 0.4 V from outside. It drives the gate of the error amplifier's input device only.
@@ -58,7 +58,7 @@ The corners of the specification are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, re
 Electrical characteristics
 --------------------------
 
-All figures in this table come from one `signoff run signoff/hogtide.toml` at 053cb02, the commit that adds the noise bench, on the extracted core. Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
+All figures in this table come from the `signoff run signoff/hogtide.toml` of `.ci/run` on a clean clone of 53144bb, on the extracted core. The later change of the settle transients' step moved no figure that we checked (README, Results). Min and max are taken over the four corners and over each row's loads, inputs and temperatures (-20 and 85 C where the row sets them, else the corner's own). Typ is the tt corner over the same points. Output error and its terms are mean minus and plus three sigma of 30 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -78,69 +78,81 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at 05
      - 1.164 to 1.236 V
    * - Supply rejection at 100 kHz, no load
      - 1.5 V, -20 and 85 C
-     - -51.2 dB
-     - -50.6 to -48.9 dB
+     - -51.1 dB
+     - -50.6 to -48.8 dB
      - -43.2 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 0.1 mA
      - 1.5 V, -20 and 85 C
      - -51.2 dB
-     - -50.7 to -48.9 dB
+     - -50.6 to -48.9 dB
      - -43.5 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 1 mA
      - 1.5 V, -20 and 85 C
-     - -51.6 dB
-     - -51.3 to -49.3 dB
-     - -44.0 dB
+     - -51.3 dB
+     - -50.9 to -49.2 dB
+     - -44.1 dB
      - -26 dB
    * - Supply rejection at 100 kHz, 10 mA
      - 1.5 V, -20 and 85 C
-     - -52.1 dB
-     - -47.2 to -44.2 dB
-     - -39.7 dB
+     - -49.0 dB
+     - -45.2 to -43.4 dB
+     - -39.4 dB
      - -26 dB
    * - Phase margin at vfb, no load
      - 1.5 and 2.0 V, -20 and 85 C
-     - 50.3 deg
-     - 54.9 to 60.1 deg
-     - 64.5 deg
+     - 50.4 deg
+     - 55.0 to 60.3 deg
+     - 64.6 deg
      - 45 deg min
    * - Phase margin at vfb, 1 mA
      - 1.5 and 2.0 V, -20 and 85 C
-     - 68.8 deg
-     - 72.9 to 74.2 deg
-     - 77.2 deg
+     - 69.2 deg
+     - 73.3 to 74.8 deg
+     - 77.8 deg
      - 45 deg min
    * - Phase margin at vfb, 10 mA
      - 1.5 and 2.0 V, -20 and 85 C
-     - 68.3 deg
-     - 71.5 to 73.0 deg
-     - 75.4 deg
+     - 70.7 deg
+     - 73.8 to 75.0 deg
+     - 77.9 deg
      - 45 deg min
    * - Phase margin at the pass gate
      - 0, 1 and 10 mA, 1.5 and 2.0 V, -20 and 85 C
-     - 49.4 deg
-     - 50.3 to 93.0 deg
-     - 93.9 deg
+     - 48.8 deg
+     - 49.9 to 92.6 deg
+     - 93.8 deg
      - 45 deg min
+   * - Lowest loop phase at vfb below crossover
+     - 0, 1 and 10 mA, 1.5 and 2.0 V, -20 and 85 C, from 1 mHz
+     - -172.6 deg
+     - -172.5 to -166.6 deg
+     - -162.4 deg
+     - -180 deg min (project row)
+   * - Return ratio of the dynamic-bias loop
+     - 0.1, 1 and 10 mA, 1.5 and 2.0 V, -20 and 85 C, DC
+     - -0.018
+     - -0.018 to +0.029
+     - +0.046
+     - -0.5 min (project row)
    * - Undershoot, 0.1 to 10 mA in 1 us
      - 1.5 V
-     - 24.5 mV
-     - 25.3 mV
-     - 26.1 mV
+     - 24.3 mV
+     - 24.9 mV
+     - 25.4 mV
      - 200 mV
    * - Load regulation, 0.1 to 10 mA
      - 1.5 V, -20 and 85 C
      - 0.000 mV
-     - 0.003 to 0.008 mV
-     - 0.018 mV
+     - 0.000 to 0.006 mV
+     - 0.015 mV
      - 10 mV
    * - Output error before trim
      - 1 mA, corner's input and temperature
-     - -0.61 %
-     - -0.50 to +0.46 %
-     - +0.46 %
+     - -0.56 %
+     - -0.47 to +0.44 %
+     - +0.45 %
      - -3 to +3 %
    * - Quiescent current
      - no load, enabled, tt only
@@ -151,15 +163,39 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at 05
    * - Start-up time, en to 95 % of vout
      - 0 and 10 mA
      - 4.5 us
-     - 7.6 to 7.8 us
-     - 13.8 us
+     - 7.5 to 7.8 us
+     - 13.7 us
      - 20 us
    * - Start-up overshoot
      - 0 and 10 mA
      - 0.000 %
      - 0.000 %
-     - 0.002 %
+     - 0.004 %
      - 5 %
+   * - Peak after recovery from dropout
+     - 1.5 to 1.25 V for 20 us and back, 1 us edges, 0.1 and 10 mA, -20 and 85 C
+     - 1.200 V
+     - 1.201 to 1.379 V
+     - 1.397 V
+     - 1.26 V (project row, not met at 10 mA)
+   * - Output on an input step
+     - 1.5 to 2.0 V and back, 1 us edges, 0.1 and 10 mA, -20 and 85 C
+     - 1.195 V
+     - 1.196 to 1.203 V
+     - 1.204 V
+     - 1.15 to 1.25 V (project rows)
+   * - Power-up time, vin at 1.5 V to 95 % of vout
+     - vin from 0 in 10 us, en tied to vin, 0 and 10 mA, -20 and 85 C
+     - 2.2 us
+     - 4.8 to 6.4 us
+     - 10.3 us
+     - 20 us (project row)
+   * - Power-up overshoot
+     - as above
+     - 0.000 %
+     - 0.000 %
+     - 0.000 %
+     - 5 % (project row)
    * - Output noise, 10 Hz to 100 kHz
      - 0, 1 and 10 mA, corner's input, -20 and 85 C
      - 43.8 uVrms
@@ -181,24 +217,28 @@ All figures in this table come from one `signoff run signoff/hogtide.toml` at 05
    * - Model against transistors, rejection at 100 kHz
      - 0, 0.1, 1 and 10 mA, 1.5 V, corner's temperature
      - 0.36 dB
-     - 0.78 dB
-     - 1.45 dB
+     - 0.77 dB
+     - 1.44 dB
      - 3 dB
 
-The worst rejection is at ss_cold's passives with 10 mA at 85 C, then at ss_hot with no load. The output noise leaves out the reference's own noise, which the Output noise section below explains, and is largest at ss_cold and 85 C. The lowest phase margins are at ff_hot, 2.0 V, 85 C with no load, where the loop crosses over highest, and the margin at the pass gate with no load is 49 to 57 degrees at every corner. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
+The worst rejection is at ss_cold's passives with 10 mA at 85 C, then at ss_hot with no load. The output noise leaves out the reference's own noise, which the Output noise section below explains, and is largest at ss_cold and 85 C. The lowest phase margins are at ff_hot, 2.0 V, 85 C with no load, where the loop crosses over highest, and the margin at the pass gate with no load is 49 to 56 degrees at every corner. The widest margin at the pass gate is at 10 mA, where the gate's local loop is damped hardest. The input current with en low is largest at ff_hot (14.4 nA), from the leakage of the 1400 um pass device at 85 C, and has no limit in the specification.
 
-The model's figure is the largest disagreement over the four loads at each corner: 0.78 dB at tt, 1.45 dB at ss_cold, 0.36 dB at ff_hot and 0.43 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
+The lowest loop phase below crossover sits 7 degrees or more above -180 degrees, so the loop is not conditionally stable at any corner, and the dynamic-bias loop's return ratio stays within -0.02 to +0.05. The edge rows run with a 0.5 ohm, 1 nH source at 1.5 V, and en follows the input once it is high. Recovery from dropout is met at 0.1 mA and missed at 10 mA at every corner, 1.26 to 1.40 V, because the booster winds up while the input is low (design notes, Overshoot on recovery from dropout). The input step keeps vout within 1.1946 to 1.2040 V, both ends at ss_cold, 85 C, 10 mA, and power-up with en tied to vin takes longest at ss_cold.
+
+The model's figure is the largest disagreement over the four loads at each corner: 0.77 dB at tt, 1.44 dB at ss_cold, 0.36 dB at ff_hot and 0.40 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
 
 Error budget
 ------------
 
 The output error before trim is the output_error row, the mean and three sigma of vout under mismatch at 1 mA at every corner, with a limit of 3 % (36 mV). We split it into three terms, each from its own bench, and set their sum against the whole regulator.
 
-- Amplifier offset. The amplifier_offset bench runs the whole regulator from en at 1 mA and 1.5 V in, with mismatch on every device, and reads v(vfb) - v(vref) from 58 to 60 us, once the soft start has let go. In closed loop that difference is the loop's input-referred offset, and times the divider's ratio of 3 it is the term at vout. The divider's own mismatch does not enter it. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here. It replaced an open-loop bench that held vout and swept vfb, and agrees with it within 0.011 mV sample by sample at tt (design notes, Open-loop operating point of the offset bench).
+- Amplifier offset. The amplifier_offset bench runs the whole regulator from en at 1 mA and 1.5 V in, with mismatch on every device, and reads v(vfb) - v(vref) from 78 to 80 us, once the soft start has let go and the slowest sample has settled. In closed loop that difference is the loop's input-referred offset, and times the divider's ratio of 3 it is the term at vout. The divider's own mismatch does not enter it. It holds the error amplifier's input pair and load and the booster, so the plan's three lines for them are one figure here. It replaced an open-loop bench that held vout and swept vfb, and agrees with it within 0.011 mV sample by sample at tt (design notes, Open-loop operating point of the offset bench).
 - Divider ratio. The divider_ratio bench holds vout at 1.2 V, loads vfb with the error amplifier and its bias, and prints vref times the ratio less 3.
 - Load regulation. The load_reg bench prints the change of vout from no load to 1 mA, beside its 0.1 to 10 mA figure. It runs at 1.5 V and at -20 and 85 C at each corner, with no mismatch.
 
 The random terms add in quadrature and their means add directly. The load-regulation term is systematic and adds directly, with the sign that widens the band.
+
+The tables are from `make plots` at 6e9c40f, which ran the error-budget benches again on the circuit of this datasheet, and its bands are those of the signoff run of 53144bb within 0.01 mV. The run at 01364da, with 1 pF more in the bias block, read amplifier_offset down to -8.2 mV at ss_hot, a sigma of about 2.3 mV against 1.65 mV here. Its samples drew their mismatch on other devices, since one device fewer in the netlist moves every seed's draw, so sample n of one run is not sample n of the other. With 30 samples a sigma is known to about 13 %, so the two sigmas differ by nearly three times that. We have not traced which samples make the difference.
 
 The figures in the table are in mV at vout. For the two mismatch terms and the sum, each is the mean minus and plus three sigma of 30 samples. The view is the extracted core, which is the error amplifier and booster extracted from their layouts by Magic with the other leaves from their schematics. signoff marks these rows "on the schematic", as the Results section of the README explains.
 
@@ -215,10 +255,10 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - Planned budget
    * - Amplifier offset
      - amplifier_offset, 30 samples at each corner, 1.5 V in
-     - -5.4 to +4.5
-     - -5.1 to +4.5
-     - -6.2 to +4.3
-     - -6.7 to +4.0
+     - -5.1 to +4.1
+     - -4.8 to +4.2
+     - -5.8 to +3.9
+     - -6.3 to +3.6
      - 10.8 (input pair 7, load 8 and booster 2 in quadrature)
    * - Divider ratio
      - divider_ratio, 30 samples at each corner
@@ -236,17 +276,17 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 4
    * - Sum of the terms
      - quadrature of the random terms, load term added
-     - -6.4 to +6.5
-     - -6.1 to +6.5
-     - -7.2 to +6.3
-     - -7.6 to +6.0
+     - -6.2 to +6.2
+     - -5.9 to +6.3
+     - -6.9 to +5.9
+     - -7.3 to +5.6
      - 17
    * - Whole regulator, output_error
      - output_error, 30 samples at each corner
-     - -6.0 to +5.5
-     - -5.7 to +5.6
-     - -6.8 to +5.3
-     - -7.3 to +5.1
+     - -5.7 to +5.3
+     - -5.5 to +5.4
+     - -6.3 to +4.9
+     - -6.7 to +4.6
      - 36, the limit
 
 .. list-table:: Mean and sigma of the mismatch terms, mV at vout
@@ -259,15 +299,15 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - ff_hot
      - ss_hot
    * - Amplifier offset, mean
-     - -0.45
-     - -0.30
-     - -0.95
-     - -1.32
+     - -0.47
+     - -0.32
+     - -0.98
+     - -1.36
    * - Amplifier offset, sigma
-     - 1.64
-     - 1.59
-     - 1.75
-     - 1.79
+     - 1.53
+     - 1.49
+     - 1.61
+     - 1.65
    * - Divider ratio, mean
      - 0.50
      - 0.50
@@ -279,15 +319,15 @@ The figures in the table are in mV at vout. For the two mismatch terms and the s
      - 1.39
      - 1.39
    * - Whole regulator, mean
-     - -0.24
-     - -0.09
-     - -0.74
-     - -1.11
+     - -0.20
+     - -0.03
+     - -0.70
+     - -1.07
    * - Whole regulator, sigma
-     - 1.92
-     - 1.88
-     - 2.02
-     - 2.07
+     - 1.83
+     - 1.81
+     - 1.86
+     - 1.89
 
 All figures in these two tables come from the signoff run of the electrical characteristics. The whole regulator's row is the output_error row, in percent there and times 12 mV here. The sum's band is the mean of the two mismatch terms plus and minus three times the root sum of their sigmas, widened by the largest load-regulation figure of the corner.
 
@@ -314,7 +354,7 @@ The figures hold the noise of the regulator's own devices only. The bench's sour
 
 .. image:: plots/noise_tt.png
 
-Output noise density from 10 Hz to 10 MHz at 0, 1 and 10 mA at tt (1.8 V, 27 C), from `make plots` at a2cb704, extracted core. The integrated noise is 56.9 to 57.0 uVrms at the three loads. The density falls as 1/f from 2.3 uV/rtHz at 10 Hz to a floor of 156 nV/rtHz near 10 kHz, and rises to 214 nV/rtHz near 300 kHz as the loop gain falls (236 nV/rtHz at 1.3 MHz with no load). Above 2 MHz the output capacitor shunts it. Integrated from the curve at 1 mA, 14.7 uVrms lies below 1 kHz and 54.9 uVrms from 1 to 100 kHz, so the broadband floor, not the 1/f part, sets the figure.
+Output noise density from 10 Hz to 10 MHz at 0, 1 and 10 mA at tt (1.8 V, 27 C), from `make plots` at 6e9c40f, extracted core. The integrated noise is 56.9 uVrms at each of the three loads. The density falls as 1/f from 2.3 uV/rtHz at 10 Hz to a floor of 155 nV/rtHz near 10 kHz, and rises to 215 nV/rtHz near 250 kHz as the loop gain falls (236 nV/rtHz at 1.3 MHz with no load). Above 2 MHz the output capacitor shunts it. Integrated from the curve at 1 mA, 14.7 uVrms lies below 1 kHz and 54.9 uVrms from 1 to 100 kHz, so the broadband floor, not the 1/f part, sets the figure.
 
 Over the signoff run of the electrical characteristics the noise is 43.8 uVrms at best (ff_hot, -20 C) and 71.6 uVrms at worst (ss_cold, 85 C, 10 mA). The load moves it by less than 1 %, and 85 C adds about 12 % to the figure at -20 C. ss_cold is the largest, with the passives at their worst case.
 
@@ -331,14 +371,14 @@ The contributors at tt, 1.8 V, 27 C and 1 mA come from ngspice's noise summary i
      - 41.1
      - 52.2 %
    * - booster
-     - 32.0
+     - 31.9
      - 31.6 %
    * - bias
      - 18.4
      - 10.5 %
    * - divider
      - 13.6
-     - 5.7 %
+     - 5.8 %
    * - pass_device and output_cap
      - 0.0
      - 0.0 %
@@ -367,7 +407,7 @@ The extracted core splits each device into its fingers, so the devices are named
      - 7.7 %
    * - XMS1, XMS2 in booster
      - secondary amplifier's pair, each
-     - 13.2, 13.3
+     - 13.3
      - 5.4 %
    * - XMPB in bias
      - beta multiplier's PMOS
@@ -375,8 +415,8 @@ The extracted core splits each device into its fingers, so the devices are named
      - 4.5 %
    * - XMD6 in booster
      - the gate driver's pull-down mirror
-     - 11.0
-     - 3.7 %
+     - 10.9
+     - 3.6 %
    * - XRB in bias
      - beta multiplier's resistor
      - 8.7
@@ -389,7 +429,7 @@ A poly resistor that makes no noise in simulation would hide a term, so we check
 Plots
 -----
 
-The plots are written by `make plots` (scripts/plots.tcl), which runs the benches through `signoff sim signoff/hogtide.toml` with the extracted core and draws the curves that they write into their run folders. Each run is at its corner's temperature.
+The plots are written by `make plots` (scripts/plots.tcl), which runs the benches through `signoff sim signoff/hogtide.toml` with the extracted core and draws the curves that they write into their run folders. Each run is at its corner's temperature. The plots and the figures quoted with them are from `make plots` at 6e9c40f, the circuit of the table above.
 
 .. image:: plots/psr_tt.png
 
@@ -399,42 +439,41 @@ The plots are written by `make plots` (scripts/plots.tcl), which runs the benche
 
 .. image:: plots/psr_ss_hot.png
 
-Supply rejection from 1 kHz to 10 MHz at 0, 1 and 10 mA and 1.5 V in, from the psr bench at each corner. In these runs it is -42.3 dB at worst at 100 kHz (ss_cold, 10 mA). At 1 kHz it reaches -79 to -95 dB at tt, ss_cold and ff_hot, and -63 to -66 dB at ss_hot, where the rejection stays nearly flat up to about 10 kHz. The 10 mA curve rises to -9.6 to -12.2 dB at 10 MHz. The psr_100k row also runs at -20 and 85 C at every corner, which these plots leave out.
+Supply rejection from 1 kHz to 10 MHz at 0, 1 and 10 mA and 1.5 V in, from the psr bench at each corner. In these runs it is -41.7 dB at worst at 100 kHz (ss_cold, 10 mA). At 1 kHz it reaches -79 to -90 dB at tt, ss_cold and ff_hot, and -64 to -66 dB at ss_hot, where the rejection stays nearly flat up to about 10 kHz. The 10 mA curve rises to -9.0 to -9.9 dB at 10 MHz. The psr_100k row also runs at -20 and 85 C at every corner, which these plots leave out.
 
 .. image:: plots/loop_gain_tt.png
 
-Loop gain with the probe at vfb, by Tian's method, at 0, 1 and 10 mA at tt (1.8 V, 27 C), from the stability bench. The gain at 1 Hz is 128 to 144 dB, and it crosses unity at 1.05 to 1.26 MHz with 57 to 74 degrees of margin. Below crossover the phase dips to about -172 degrees near 7 kHz, where the gain is still far above unity, and recovers before crossover.
+Loop gain with the probe at vfb, by Tian's method, at 0, 1 and 10 mA at tt (1.8 V, 27 C), from the stability bench. The gain at 1 Hz is 128 to 143 dB, and it crosses unity at 1.00 to 1.05 MHz with 58 to 75 degrees of margin. Below crossover the phase dips to about -172 degrees near 7 kHz, where the gain is still far above unity, and recovers before crossover.
 
 .. image:: plots/load_step.png
 
-The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the load_step bench at each corner. The undershoot is 24.5 to 26.1 mV, and the overshoot on release 27 to 45 mV, the largest at ss_cold.
+The load step from 0.1 to 10 mA and back with 1 us edges at 1.5 V in, from the load_step bench at each corner. The undershoot is 24.3 to 25.4 mV, and the overshoot on release 26 to 42 mV, the largest at ss_cold.
 
 .. image:: plots/startup_tt.png
 
-Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.6 to 7.8 us after en, and overshoots by less than 0.001 %.
+Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The output reaches 95 % of its final value 7.5 to 7.8 us after en, and overshoots by less than 0.001 %.
 
 Model
 -----
 
-The real-number model agrees with the transistors within 1.45 dB on the rejection at 100 kHz at every corner and load, as the table above gives. `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit.
+The real-number model agrees with the transistors within 1.44 dB on the rejection at 100 kHz at every corner and load, as the table above gives. `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit. The curves and the figures below are from `make curves` at 6e9c40f.
 
 .. image:: plots/model_psr.png
 
-From 20 kHz to 300 kHz the model follows the transistors within about 4 dB at 0, 1 and 10 mA. Below 20 kHz it levels off near -67 dB, while the transistors reach -87 to -95 dB at 1 kHz, so the model reads up to 28 dB worse there (review case M11). Above 300 kHz at 0 and 1 mA it reads up to 10 dB better than the transistors at 1 MHz (-45.7 against -35.2 dB, no load) and misses their hump near crossover (review case M4). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts change with frequency. Rejection below 20 kHz and above 300 kHz should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
+From 20 kHz to 300 kHz the model follows the transistors within 2 dB at 0, 1 and 10 mA. Below 20 kHz it levels off near -67 dB, while the transistors reach -87 to -90 dB at 1 kHz, so the model reads up to 23 dB worse there (review case M11). Above 300 kHz at 0 and 1 mA it reads up to 20 dB better than the transistors (-45.7 against -35.2 dB at 1 MHz, no load) and misses their hump near crossover (review case M4). Its gate admittances and the error amplifier's supply feed are fitted as a conductance and a capacitance that are exact at 100 kHz, while their real parts change with frequency. Rejection below 20 kHz and above 300 kHz should be taken from the transistors. The model holds only at 1.5 V in or a little above and from 0 to 10 mA, with en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong (review cases M7 and M8).
 
 .. image:: plots/model_load_step.png
 
-The model's load step follows the transistors' within a few millivolts, with the same peak on release. The model's own testbench (`make model`, tt defaults) gives 25.9 mV of undershoot, against 25.3 mV from the transistors' load_step bench at tt in the signoff run of the electrical characteristics.
+The model's load step follows the transistors' within 0.3 mV outside the two edges. Within 2 us of each edge it misses the sharpest part, by 10 mV at most. Its dip reaches 1.182 V against 1.175 V, and its peak on release 1.226 V against 1.233 V. The model's own testbench (`make model`, tt defaults) gives 25.9 mV of undershoot, against 24.9 mV from the transistors' load_step bench at tt in the signoff run of the electrical characteristics.
 
 Crossings
 ---------
 
-`make crossings` ran the shortest bench of each block (regulation, psr, stability, load_step and startup) on the extracted core at the crossings that the specification's ranges allow: slow and cold, fast and hot at the lowest input, and the passives at the corner opposite the transistors, each at 1.5 and 2.0 V and -20 and 85 C. doc/crossings.rst lists the 30 runs with their figures. They ran at the commit that adds the datasheet's figures for the resized core, with the same circuit as this datasheet. One row missed, a listed miss (review case M12).
+`make crossings` ran the shortest bench of each block on the extracted core at the crossings that the specification's ranges allow: slow and cold, fast and hot at the lowest input, and the passives at the corner opposite the transistors. Each ran at 1.5 and 2.0 V and at -20 and 85 C, except line_step, whose deck steps the input from 1.5 to 2.0 V. The benches were regulation, psr, stability, startup, load_step, dynamic_bias, dropout_recovery, line_step and power_up. doc/crossings.rst lists the 54 calls with their figures. They ran at 2a78c47, with the same circuit as this datasheet, and took about 21 minutes on 7 cores.
 
-- At ff_wcs (fast transistors, passives at their worst case), 2.0 V, -20 C, with 1 and 10 mA, the stability bench printed -99 for the margin at vfb. Its loop gain at 1 Hz is 165 and 152 dB, and the bench read the phase there as -95 and -171 degrees, past its 90 degree test for positive feedback.
-- The curves that the runs wrote cross unity once, at 0.83 and 1.05 MHz, with 75.6 and 72.1 degrees of margin, and the probe at the pass gate gives 84.6 and 85.6 degrees. The operating point and the transient from en give 1.1995 V at both loads.
-- A copy of the 10 mA deck swept from 1 mHz gives a flat 151.6 dB with a phase of -180 degrees down to 1 mHz. We first read this as Tian's formula losing its sign at 150 dB and more. That reading was wrong. The review of the signed-off circuit broke the loop another way and found the miss real (design review, case T1): at this crossing the dynamic-bias loop has a DC return ratio of -1.14 at 10 mA and -1.01 at 1 mA, so the open loop has a right-half-plane pole and the regulator holds only while the outer loop keeps its gain. It is not yet fixed.
-
+- Every row but dropout_recovery was met at every case. The worst figures over the six cases were 50.4 degrees of margin at vfb (ff_hot, 2.0 V, 85 C, no load), 48.8 degrees at the gate, a phase floor of -172.6 degrees (ss_cold), a dynamic-bias return ratio of -0.044 (ff_wcs, 2.0 V, -20 C, 10 mA), -39.4 dB of rejection at 100 kHz (ss_cold, 10 mA, 85 C), 27.6 mV of undershoot (ff_wcs), a line step within 1.1946 to 1.2040 V, and a power-up within 10.3 us with no overshoot.
+- dropout_recovery missed at 10 mA at every case, a listed miss. From 1.5 V the peak after the dip was 1.257 to 1.407 V, worst at tt_wcs, -20 C. From a resting input of 2.0 V, which dips to 1.25 V and returns in 1 us, it reached 1.257 to 1.626 V, worst at ss_cold, -20 C. At 0.1 mA the row was met everywhere, at 1.204 V or less. The cause is the booster's windup in dropout (design review, case A1).
+- The earlier run of the same benches at e47261c found the line step at ff_wcs, 85 C, 0.1 mA running to 1.95 V. That was the deck holding en at 1.5 V while the input stepped to 2.0 V, and the design notes give the case (Output rise on a fast input step at fast and hot).
 
 What was not run
 ----------------
@@ -448,3 +487,6 @@ What was not run
 - The output capacitor, divider, bias and pass device are not drawn, so their parasitics are those of their schematics.
 - The noise figures leave out the reference, the supply and the load. The contributors were taken at tt, 27 C and 1 mA only, and no noise run had mismatch. The noise above 100 kHz is drawn but not integrated.
 - The open-loop offset bench that the closed-loop one replaced ran once more, at tt only, for the comparison in the design notes.
+- The dynamic-bias loop ran under mismatch only once, outside CI, with 30 samples at ff_hot, 2.0 V, -20 C and 10 mA on the schematic. Its row runs without mismatch.
+- The edge rows ran at 1.5 V only in signoff. `make crossings` also ran dropout_recovery and power_up from a resting input of 2.0 V. No edge row ran with mismatch. The line step goes to 2.0 V and back, and no other step size or edge time was run.
+- en's high level was run below vin only at ff_wcs, 85 C, 2.0 V, at 1.5 and 1.6 V.

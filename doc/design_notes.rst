@@ -232,8 +232,28 @@ Margin unread at a crossing
 
 `make crossings` on the resized core missed one row. At ff_wcs, 2.0 V, -20 C, with 1 and 10 mA, the stability bench printed -99 for the margin at vfb, where the first cut had met every crossing. The figures are from that run, core extracted.
 
-- Cause: the higher gain of the error amplifier and booster raised the loop gain at 1 Hz to 152 to 165 dB there. The bench takes a phase past 90 degrees at 1 Hz for positive feedback, and it read -95 and -171 degrees. The curves that the runs wrote cross unity once with 75.6 and 72.1 degrees of margin, and vout regulates at 1.1995 V. A copy of the 10 mA deck swept from 1 mHz reads a flat 151.6 dB at -180 degrees, which we take for Tian's formula losing its sign at that gain.
-- Fix: none yet. The miss stays listed in doc/crossings.rst and as review case M12. A sign test from the operating point's DC loop gain would replace the phase test, with the signoff rows run again.
+- Cause: the loop was positive at DC. The bench took a phase past 90 degrees at 1 Hz for positive feedback and read -95 and -171 degrees. A copy of the 10 mA deck swept from 1 mHz read a flat 151.6 dB at -180 degrees, which we first took for Tian's formula losing its sign at that gain. That reading was wrong. Broken in a plain ac run with a 1e15 H inductor, the same loop has a DC gain of -3.8e7, because the dynamic-bias loop inside it has a return ratio below -1 there (next entry). The curves crossed unity once and vout regulated only because the outer loop kept its gain.
+- Fix: the dynamic-bias feed was cut (next entry). The stability bench now sweeps from 1 mHz, takes the loop's sign from the real part of the loop gain at its first point, and prints the lowest phase from there to the unity crossing as phase_floor_deg, which the project row phase_floor holds above -180 degrees.
+
+Positive loop through the dynamic bias
+--------------------------------------
+
+With the outer loop open at vfb, the dynamic-bias loop (gate, sense copy, MSN and MSN2, dtail, both driver halves, gate) had a DC return ratio of -1.14 at ff_wcs, 2.0 V, -20 C, 10 mA, and -0.64 at the locked corner ff_hot with -20 C (dynamic_bias bench, core extracted). A negative figure is positive feedback.
+
+- Cause: MSN2 copied the sensed current 1:1 into the driver's tail, so it raised both halves. The pull-up (MUP against its diode MD3) and the pull-down (MD5 against MD4, then MD6 and MDN) stop tracking through channel-length modulation. MUP's drain sits at the gate and MD5's at d5, so the net gate current per unit of tail current follows roughly (d1 - gate) - (d2 - d5). That is negative when the gate sits high (2.0 V in, fast, cold), and the gate's high impedance turns the small imbalance into a large return ratio. A fixed feed can't be balanced against it, and mismatch moves it as much as the corners do. On 30 mismatch samples at ff_hot, 2.0 V, -20 C, 10 mA (schematic), the return ratio spread from -3.40 to +2.95 with a sigma of 1.39.
+- What the feed buys: with it cut to nothing (schematic, every corner at 10 mA, 1.5 and 2.0 V, -20 and 85 C), the undershoot fell by 0.2 to 0.6 mV, the margins at vfb moved by -0.1 to +3.6 degrees, and psr_100k at 10 mA moved by -2.3 to +6.7 dB (positive is worse), 0.3 dB at its worst point (ss_cold with 85 C, 1.5 V, -39.3 against -39.1 dB). The feed added about 2.8 uA to a tail of 2.9 uA at ff_wcs and did no measurable good.
+- Fix: MSN2 is a single 0.5/4 um device beside MSN's 4/1 um, about a twenty-fifth of the sensed current (0.12 uA at 10 mA). The worst return ratio over the four corners is now -0.018 (ff_hot, 2.0 V, -20 C, 10 mA, extracted core), and on the same 30 samples as above (schematic) -0.29 to +0.22 with a sigma of 0.11, -0.36 at three sigma. The 1:4 and 1:8 mirrors that we tried first still gave -0.64 and -0.33 at ff_wcs, because MSN2 sits near triode with dtail at 0.12 V, so its share does not scale with its width. The fault dynamic_bias_feed puts the 1:1 mirror back.
+
+Overshoot on recovery from dropout
+----------------------------------
+
+With the input dipped to 1.25 V for 20 us at 10 mA and returned in 1 us, vout peaks at 1.397 V at ss_cold, -20 C, against the 1.26 V of the project row dropout_recovery (the signoff run of `.ci/run` at 53144bb, core extracted). At 0.1 mA the row is met. At the crossings the peak reaches 1.407 V from 1.5 V (tt_wcs, -20 C) and 1.626 V from a resting input of 2.0 V (ss_cold, -20 C).
+
+- Cause: in dropout vout sags to about 1.06 V, ve falls to 0.11 V and the secondary amplifier winds vs up on CS, from 0.78 to 0.95 V. The subtractor's sink MSF2 then takes more than MI0 supplies, the follower MSF1 turns off and vp falls to 0.21 V, away from ve. When the input returns, the error amplifier brings ve back to vref2 within about 0.5 us, but vp stays low until vs has come back down, so the gate stays at 0 V and vout runs up with the input.
+- Attempt 1: a 3/2 um NMOS from nbias under MSF2's resistor limits the sink to 1.5 bias units, three quarters of MI0's 2, so the follower keeps a quarter of MI0 and ve keeps control of vp. In the schematic over ss_cold, tt, ff_hot, ss_hot and ff and ss at the opposite temperature, the peak fell to 1.212 to 1.249 V. In `signoff run`, core extracted, the row was met (1.248 V at ff_hot with -20 C), but the limit also bounds the correction that the booster makes for the driver's mismatch. Mismatch sample 27 needs vp 18 mV below its replica, more than a quarter of MI0 allows, so vs wound up in regulation and output_error read -1.66 to -2.53 % on that sample at the four corners against -0.61 % at worst before. The limiting device's drop also slowed the final settling at ss_cold, so the offset bench's drift check failed on 6 of its 30 samples. A shorter resistor under MSF2 (20 um) brought vout at 30 us back to within 0.1 mV of the circuit without the limit, but gave peaks of 1.240 to 1.272 V, above the row at five of the six cases. Taken out.
+- Attempt 2: a comparator in the bias block that discharges the soft-start ramp while ve sits below vref2, so that the target follows vfb. Alone it left the peak at 1.398 V at ss_cold, because the windup is in the booster. With attempt 1 it brought the peaks to 1.196 to 1.225 V at ss_cold, tt and ff_hot. A stronger comparator then let the target track the sagging output down: at ss_hot, 85 C, the dip went from 1.00 to 0.83 V, and at ss_cold the start-up was still 76 mV short of its final value at 30 us. Taken out.
+- Attempt 3: a clamp that senses the follower's current (a diode in MSF1's drain, a mirror against a quarter bias unit, and an NMOS that pulls vs down when the follower falls below it). It costs no offset, since it is off in regulation, and the peaks fell to 1.257 to 1.301 V, still above the row at five of the six cases. With the loop in dropout it also ran a limit cycle of about 2 MHz on ve. Not taken.
+- Status: not fixed. All three attempts trade the follower's floor in windup against the booster's correction range under mismatch, so the fix needs another structure, for example a clamp on vs referred to its own regulating level with that range measured under mismatch. The row stands in signoff/pending with its figure. The figures of the attempts are from plain ngspice runs of the schematic netlists, one thread each, with the same sources and load as the bench, except where a signoff run is named.
 
 Crossings run spoiled by a rebuilt layout
 -----------------------------------------
@@ -258,3 +278,21 @@ ngspice's noise summary gave one input device of the error amplifier 0.22 V of o
 
 - Cause: for the kit's compiled models (PSP and r3_cmc, loaded through OSDI), the device totals in the summary are the input-referred figures, which the supply's tiny gain to vout makes large. On an rhigh resistor alone, with a known source resistance, the summary gave its device total as the input-referred noise, while each of its sources (body thermal, body 1/f, the two ends) gave the right output figure. The spectra per device are right.
 - Fix: the breakdown adds up each device's sources and skips the device totals, and its sum must equal the output's total within 1 %, else the breakdown fails. That run also showed that rhigh makes noise in the simulation. A 10/59 um unit (8.07 kohm drawn) behind a noiseless 1 kohm gave 1.27 nV/rtHz, as 4kTR of 8.07 kohm does. The measurement test noise-rhigh now runs that deck in `make check`, and the noise bench prints 999 if the divider's lower unit gives less than 1 nV/rtHz at vout.
+
+Output rise on a fast input step at fast and hot
+------------------------------------------------
+
+With the input stepped from 1.5 to 2.0 V in 1 us at 0.1 mA, vout rose to 1.256 V at ff_hot, 85 C, against the 1.25 V of the project row line_step_high (`signoff run` at d52964a, core extracted). At the crossing ff_wcs with 85 C it rose to 1.95 V and the regulator lost control for 10 us (`make crossings` at e47261c, core extracted).
+
+- First reading, wrong: pbias lagged the input through the edge, so we added 1 pF of cap_cmim from pbias to vin in the bias block (01364da). That brought ff_hot to 1.239 V but did nothing at ff_wcs.
+- Cause: the line-step and dropout decks held en at 1.5 V from their own source while the input moved. en is input-level logic, and the PMOS switches that en drives directly (the bias block's MPOFF, the booster's gate clamp MCL and its driver clamps MOU1 and MOU2) saw 0.5 V of gate drive at 2.0 V in. At ff_wcs, 85 C, MPOFF pulled pbias up until the beta multiplier collapsed, the start-up kicked it back every 3 us, and the gate was left undriven. A plain copy of the deck with the input held at 2.0 V and en at 1.5 V does not start at that corner, where 1.6 V does.
+- Fix: both decks drive en from the input's waveform once it is high. The step then reads 1.2019 V at ff_wcs, 85 C, 0.1 mA, and 1.2017 V at ff_hot (`signoff sim` of line_step, core extracted). Without the 1 pF the same points read 1.2020 and 1.2015 V, and psr_100k at ss_cold is 0.7 to 1.4 dB better (-39.4 against -38.7 dB at 10 mA and 85 C), so the capacitor was taken out again. At ss_cold with the input ramped to 2.0 V, power-up with en tied to the input overshot by 6.5 % with the capacitor and by 0.0002 % without it (`signoff sim` of power_up on benches/crossings.toml, core extracted).
+- The datasheet gives en's high level as the input less 0.4 V or more, from the run at ff_wcs above. We did not harden the enable input further.
+
+Offset drift on one mismatch sample
+-----------------------------------
+
+After the booster's layout changed, sample 6 of the offset bench at ss_cold failed its drift check, 16.9 uV from 50 to 58 us against 10 uV, and printed 999 (`signoff run` at d52964a, core extracted).
+
+- Cause: the extraction lists the booster's devices in a new order, so each seed draws its mismatch on other devices, and this draw settles slowly. The same deck with MSN2 put back to 4/1 um gives the same 16.9 uV, so the dynamic-bias change is not the cause.
+- Fix: the bench runs 80 us and reads vfb from 78 to 80 us, with the same 10 uV limit on its movement since 70 to 72 us. Sample 6 moves by 0.4 uV there. The bench's run time grows by a third. output_error still reads vout from 58 to 60 us, where this sample sits 12 uV at vout from its final value, 0.001 %.

@@ -205,13 +205,13 @@ With the model, the error budget and the drawn schematics in place, the whole ci
    * - M12
      - At the crossing ff_wcs, 2.0 V, -20 C, 1 and 10 mA, the stability bench prints -99 for the margin at vfb. The resized amplifier raised the loop's gain at 1 Hz to 152 to 165 dB there, and the bench's test for positive feedback, a phase past 90 degrees at 1 Hz, trips on phases of -95 and -171 degrees.
      - false miss at a crossing, or a hidden DC sign error
-     - Not fixed. The written curves cross unity once with 75.6 and 72.1 degrees, the gate probe gives 84.6 and 85.6 degrees, and vout regulates at 1.1995 V. A sweep from 1 mHz reads -180 degrees at 151.6 dB, flat, which we take for Tian's formula losing its sign at that gain. The fix is a sign test from the operating point's DC loop gain rather than from the phase at 1 Hz, with the signoff rows run again.
-     - doc/crossings.rst, listed miss; found real in T1 below
+     - Fixed under T1. We first read a sweep from 1 mHz (-180 degrees at 151.6 dB, flat) as Tian's formula losing its sign at that gain. That was wrong: the loop was positive at DC, as T1 shows. The stability bench now sweeps from 1 mHz and takes the sign from the real part of the loop gain at its first point.
+     - phase_floor at every corner; doc/crossings.rst
 
 Review of the signed-off circuit
 --------------------------------
 
-With the whole specification signed off on the extracted core, the review ran `.ci/run` on a clean clone of 80c20c4 with an empty HOME, read the built and extracted netlists and the loop-gain, supply-rejection and load-step curves, ran the listed case M12 again without Tian's formula, and ran the README's main job on a fresh clone as a new user would. The figures in the failing-case column are the review's own. Those in the fix column come from `signoff run signoff/hogtide.toml` at 053cb02, core extracted, and from the CI runs that the fix names.
+With the whole specification signed off on the extracted core, the review ran `.ci/run` on a clean clone of 80c20c4 with an empty HOME, read the built and extracted netlists and the loop-gain, supply-rejection and load-step curves, ran the listed case M12 again without Tian's formula, and ran the README's main job on a fresh clone as a new user would. The figures in the failing-case column are the review's own. Those in the fix column come from `signoff run signoff/hogtide.toml` at 053cb02 for T2 to T4 and from the run of `.ci/run` on a clean clone of 53144bb for T1 and T5, core extracted, and from the CI runs that the fix names.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +225,8 @@ With the whole specification signed off on the extracted core, the review ran `.
    * - T1
      - At ff with the passives at their worst case, 2.0 V, -20 C, the dynamic-bias loop (gate, sense copy, MSN and MSN2, dtail, both driver halves, gate) has a DC return ratio of -1.14 at 10 mA and -1.01 at 1 mA with the outer loop open. The open loop then has a right-half-plane pole, and its DC loop gain at vfb is -3.8e7. An ordinary break, with a 1e15 H inductor and a 1e15 F capacitor in plain ac runs from 1 mHz, gives the same as Tian's method, so the -99 of M12 is a true miss and our reading of it as a lost sign was wrong. The regulator holds only while the outer loop keeps its gain. The return ratio is -0.30 at ff_hot, 85 C and -0.24 at tt, 1 mA.
      - blocks stability at a crossing; risks a latch in dropout, slewing and start-up
-     - Not fixed yet. The fix asked for is a return ratio of -0.5 or above at every corner and crossing, and a loop gain at vfb that is positive at DC with its phase above -180 degrees up to crossover, each a project row, with a fault that restores today's feed and the crossings run again.
-     - rows dynamic_bias_loop and phase_floor, not yet built; doc/crossings.rst
+     - Fixed. The dynamic-bias mirror MSN2 is cut from 4/1 to 0.5/4 um, about a twenty-fifth of the sensed current, which no row needed (doc/design_notes.rst, Positive loop through the dynamic bias). The bench dynamic_bias breaks that loop at the top-level net sense with the outer loop open and prints its DC return ratio, -0.018 at worst over the four corners and -0.044 at worst over the crossings (ff_wcs, 2.0 V, -20 C, 10 mA). The stability bench sweeps from 1 mHz, takes the loop's sign from the real part at its first point and prints the lowest phase below crossover, -172.6 degrees at worst (ss_cold), and the same at the crossings. The fault dynamic_bias_feed restores the 1:1 mirror and fails dynamic_bias_loop with -0.64 at ff_hot, 2.0 V, -20 C, 10 mA.
+     - rows dynamic_bias_loop and phase_floor at every corner and temperature; fault dynamic_bias_feed; doc/crossings.rst
    * - T2
      - The amplifier_offset bench took about 55 s a sample for two DC sweeps of an open loop that rails, about 6,600 of the spec group's 10,000 run-seconds, and converged by ngspice's transient fallback in 40 of its 120 runs. `.ci/run` took 27.4 min and 149 CPU-minutes on 8 cores.
      - risks the CI budget and its stop at 120 minutes on 2 cores
@@ -245,5 +245,45 @@ With the whole specification signed off on the extracted core, the review ran `.
    * - T5
      - No row takes the regulator through dropout, an input step, or an input ramp with en high. The recovery from dropout overshoots by 15 % at ss_cold with the booster wound up (M9).
      - risks the analog domain's supply in normal use
-     - Not fixed yet. The rows dropout_recovery, line_step and power_up at every corner and temperature are asked for.
-     - rows not yet built
+     - Rows built, dropout not fixed. The benches dropout_recovery, line_step and power_up run at every corner, -20 and 85 C, through the regulator with a 0.5 ohm, 1 nH source and 1 us edges. en follows the input once it is high, since en is input-level logic. line_step and power_up are met, and the line step keeps vout within 1.1946 to 1.2040 V. dropout_recovery peaks at 1.26 to 1.40 V against 1.26 V at 10 mA, 1.397 V at worst (ss_cold, -20 C). Three attempts at anti-windup are recorded in doc/design_notes.rst (Overshoot on recovery from dropout) and the row stands in signoff/pending.
+     - rows dropout_recovery, line_step_high, line_step_low, power_up_time and power_up_overshoot; signoff/pending
+
+Review of the macro revision
+----------------------------
+
+The plan for the whole regulator as one macro was read against the specification and the as-built netlists by hand calculation, with no simulation. A1 is taken up here. A2 to A5 belong to the drawn pass device, output capacitor and bias, and to the trimmed output, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - In dropout (1.25 V in, 10 mA, ss_cold) ve rails and the secondary amplifier winds vs up on CS, so the gate is at 0 V when the input returns and vout heads for 1.37 to 1.41 V. The gate must leave its rail within about 0.2 us. The dynamic-bias rule says nothing about that state.
+     - blocks dropout_recovery at 10 mA; risks power_up at 10 mA
+     - Not fixed. The cause is confirmed: vs winds up, the subtractor's sink outruns its source and the follower lets go of vp. Three attempts (a limit on the sink, a soft start that follows vfb, a clamp on the follower's current) are recorded in doc/design_notes.rst with their figures. The one that met the row clipped the booster's correction range under mismatch, so none was kept. power_up is met at 0 and 10 mA at every corner, since the regulator starts only once the input has ramped.
+     - dropout_recovery (pending); power_up_time, power_up_overshoot
+   * - A2
+     - CI time with the drawn pass device's 140 extracted fingers, the edge rows, the dynamic-bias row and their faults, about 120 to 130 CPU-minutes.
+     - risks the CI aim
+     - In part. The edge rows, the dynamic-bias row and its fault are in CI, and the settle transients of the psr, stability, noise and dynamic_bias benches now take a 50 ns step, since only their final values are read. CITIME. The merged extraction of the pass device comes with its drawing.
+     - the CI log's time
+   * - A3
+     - A window of 30 % on the damping resistor at every corner fails from the kit's spread alone.
+     - a row that could never pass
+     - Not built yet. The output capacitor's row runs at tt only when the capacitor is drawn.
+     - the output_cap row, with the drawn capacitor
+   * - A4
+     - The bias start-up on the bare block drives about 0.06 pF on pbias against about 0.5 pF in the regulator, and reads several times fast.
+     - a false pass
+     - Not built yet. The bias row loads nbias and pbias with the gates that they drive.
+     - the bias row, with the drawn bias
+   * - A5
+     - The kit's standard cells are sg13_lv and neither of the IP's supplies serves them.
+     - blocks the trimmed output's logic as first planned
+     - Not built yet. The trimmed output's logic runs on the chip's 1.2 V digital supply behind sg13_hv level shifters.
+     - the trimmed output's rows

@@ -9,7 +9,7 @@ bash .ci/run    # installs the Debian packages that are missing, then runs the t
 make sim        # the main job: netlists, the drawn core, and every bench at the typical corner
 ```
 
-The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier and a source-follower subtractor pin the error amplifier's output ve at the amplifier's own balance node (vref2), and their parallel paths give a left-half-plane zero below crossover. A push-pull gate driver, whose bias grows with the sensed load current, drives the pass gate. Current-buffer compensation (13 pF from vout into the source of an NMOS common-gate stage) makes the gate pole dominant. The output capacitor returns to ground through about 100 ohm, so the buffer's local loop through the pass device keeps one integrator where it crosses unity.
+The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier and a source-follower subtractor pin the error amplifier's output ve at the amplifier's own balance node (vref2), and their parallel paths give a left-half-plane zero below crossover. A push-pull gate driver drives the pass gate. About a twenty-fifth of the sensed load current adds to the driver's bias, a share kept small because the driver's two mirrors do not track and a larger one closes a positive loop through the gate. Current-buffer compensation (13 pF from vout into the source of an NMOS common-gate stage) makes the gate pole dominant. The output capacitor returns to ground through about 100 ohm, so the buffer's local loop through the pass device keeps one integrator where it crosses unity.
 
 ```
                  vref (0.4 V)   ramp
@@ -82,32 +82,39 @@ The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`)
 
 ## Results
 
-All figures below come from one `signoff run signoff/hogtide.toml` at 053cb02, the commit that adds the noise bench. No netlist or model equation changed since the run of the redrawn core at 34bb786. Against that run, the closed-loop amplifier_offset bench gives the same bands within 0.1 mV, output_error moved by at most 0.03 % (ss_cold) now that it reads vout later, and output_noise is new. Every other figure is the same. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error is mean minus and plus three sigma of 30 mismatch samples.
+All figures below come from the `signoff run signoff/hogtide.toml` of `.ci/run` on a clean clone of 53144bb, the commit that runs the crossings again on the circuit without the 1 pF from pbias to vin. The next commit, 6e9c40f, lets the benches that read only settled values take steps of up to 500 ns. We ran those benches again at ss_cold (quiescent at tt) and three runs of the dynamic-bias fault, and the largest change was 0.002 mV in load_regulation. The view column says which netlists the benches ran: the error amplifier and booster are extracted from their layouts by Magic, and bias, pass_device, divider and output_cap come from their schematics. A range gives the least and greatest figure over the row's loads, inputs and temperatures at that corner. Output error, amplifier offset and divider ratio are mean minus and plus three sigma of 30 mismatch samples.
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | regulation_tt | 1.164 to 1.236 V | extracted core | 1.199 V | not run | not run | not run | met |
 | regulation | 1.164 to 1.236 V | extracted core | 1.199 V | 1.199 V | 1.198 to 1.199 V | 1.199 V | met |
-| psr_100k | -26 dB or better, extracted core | extracted core | -51.3 to -44.2 dB | -51.3 to -39.7 dB | -50.2 to -43.2 dB | -52.1 to -48.0 dB | met |
-| phase_margin | 45 deg or more | extracted core | 54.9 to 74.2 deg | 59.2 to 77.2 deg | 52.0 to 71.5 deg | 50.3 to 70.2 deg | met |
-| phase_margin_gate (project row) | 45 deg or more | extracted core | 50.3 to 93.0 deg | 51.5 to 93.6 deg | 50.4 to 93.9 deg | 49.4 to 92.2 deg | met |
-| undershoot | 200 mV or less | extracted core | 25.3 mV | 26.1 mV | 24.5 mV | 24.6 mV | met |
-| load_regulation | 10 mV or less | extracted core | 0.003 to 0.008 mV | 0.000 to 0.007 mV | 0.004 to 0.018 mV | 0.002 to 0.009 mV | met |
-| output_error | -3 to +3 % | extracted core | -0.50 to +0.46 % | -0.48 to +0.46 % | -0.61 to +0.42 % | -0.57 to +0.44 % | met |
+| psr_100k | -26 dB or better, extracted core | extracted core | -50.9 to -43.4 dB | -50.8 to -39.4 dB | -48.8 to -43.2 dB | -51.3 to -47.3 dB | met |
+| phase_margin | 45 deg or more | extracted core | 55.0 to 75.0 deg | 59.3 to 77.9 deg | 52.0 to 72.1 deg | 50.4 to 71.4 deg | met |
+| phase_margin_gate (project row) | 45 deg or more | extracted core | 49.9 to 92.6 deg | 51.3 to 93.4 deg | 50.2 to 93.8 deg | 48.8 to 91.8 deg | met |
+| phase_floor (project row) | -180 deg or more | extracted core | -172.5 to -166.6 deg | -172.6 to -165.0 deg | -172.6 to -162.4 deg | -172.4 to -167.4 deg | met |
+| dynamic_bias_loop (project row) | -0.5 or more | extracted core | -0.018 to +0.029 | -0.018 to +0.046 | -0.008 to +0.022 | -0.018 to +0.014 | met |
+| undershoot | 200 mV or less | extracted core | 24.9 mV | 25.4 mV | 24.3 mV | 24.3 mV | met |
+| load_regulation | 10 mV or less | extracted core | 0.000 to 0.006 mV | 0.003 to 0.006 mV | 0.001 to 0.015 mV | 0.001 to 0.008 mV | met |
+| output_error | -3 to +3 % | extracted core | -0.47 to +0.44 % | -0.46 to +0.45 % | -0.56 to +0.38 % | -0.52 to +0.41 % | met |
 | quiescent | 120 uA or less | extracted core | 56.0 uA | not run | not run | not run | met |
-| startup_time | 20 us or less | extracted core | 7.8 us | 13.8 us | 6.3 us | 4.5 us | met |
+| startup_time | 20 us or less | extracted core | 7.5 to 7.8 us | 13.3 to 13.7 us | 6.3 us | 4.5 us | met |
 | startup_overshoot | 5 % or less | extracted core | 0.00 % | 0.00 % | 0.00 % | 0.00 % | met |
-| model_psr | 3 dB or less | model against extracted core | 0.78 dB | 1.45 dB | 0.43 dB | 0.36 dB | met |
+| model_psr | 3 dB or less | model against extracted core | 0.77 dB | 1.44 dB | 0.40 dB | 0.36 dB | met |
 | divider_ratio (project row) | -6 to +6 mV at vout | schematic (divider) | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | -3.7 to +4.7 mV | met |
-| amplifier_offset (project row) | -10.8 to +10.8 mV at vout | extracted core | -5.4 to +4.5 mV | -5.1 to +4.5 mV | -6.7 to +4.0 mV | -6.2 to +4.3 mV | met |
-| output_noise (project row) | 80 uVrms or less, 10 Hz to 100 kHz | extracted core | 53.3 to 60.2 uVrms | 63.7 to 71.6 uVrms | 46.8 to 54.5 uVrms | 43.8 to 50.4 uVrms | met |
-| psr_100k_stretch | -32 dB or better | extracted core | -44.2 dB | -39.7 dB | -43.2 dB | -48.0 dB | met |
-| undershoot_stretch | 120 mV or less | extracted core | 25.3 mV | 26.1 mV | 24.5 mV | 24.6 mV | met |
-| output_noise_stretch | 30 uVrms or less | extracted core | 60.2 uVrms | 71.6 uVrms | 54.5 uVrms | 50.4 uVrms | missed, gates nothing |
+| amplifier_offset (project row) | -10.8 to +10.8 mV at vout | extracted core | -5.1 to +4.1 mV | -4.8 to +4.2 mV | -6.3 to +3.6 mV | -5.8 to +3.9 mV | met |
+| output_noise (project row) | 80 uVrms or less, 10 Hz to 100 kHz | extracted core | 53.3 to 60.2 uVrms | 63.7 to 71.6 uVrms | 46.8 to 54.1 uVrms | 43.8 to 50.4 uVrms | met |
+| dropout_recovery (project row) | 1.26 V or less | extracted core | 1.201 to 1.379 V | 1.201 to 1.397 V | 1.201 to 1.341 V | 1.200 to 1.323 V | missed at 10 mA, pending |
+| line_step_high (project row) | 1.25 V or less | extracted core | 1.202 to 1.203 V | 1.202 to 1.204 V | 1.202 to 1.203 V | 1.202 V | met |
+| line_step_low (project row) | 1.15 V or more | extracted core | 1.196 to 1.197 V | 1.195 to 1.197 V | 1.195 to 1.197 V | 1.196 to 1.197 V | met |
+| power_up_time (project row) | 20 us or less | extracted core | 4.8 to 6.4 us | 8.0 to 10.3 us | 3.0 to 4.1 us | 2.2 to 3.1 us | met |
+| power_up_overshoot (project row) | 5 % or less | extracted core | 0.00 % | 0.00 % | 0.00 % | 0.00 % | met |
+| psr_100k_stretch | -32 dB or better | extracted core | -43.4 dB | -39.4 dB | -43.2 dB | -47.3 dB | met |
+| undershoot_stretch | 120 mV or less | extracted core | 24.9 mV | 25.4 mV | 24.3 mV | 24.3 mV | met |
+| output_noise_stretch | 30 uVrms or less | extracted core | 60.2 uVrms | 71.6 uVrms | 54.1 uVrms | 50.4 uVrms | missed, gates nothing |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner, and psr_100k, both margins and output_noise run at -20 and 85 C at every corner. amplifier_offset runs at 1.5 V in at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
+The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C, resistors and capacitors at their worst case), ss_hot (1.5 V, 85 C, slow transistors with resistors and capacitors at their best case) and ff_hot (2.0 V, 85 C, best case). Rows that set their own input or temperature run at those values at each corner. psr_100k, the margins, phase_floor, dynamic_bias_loop, output_noise and the edge rows (dropout_recovery, line_step_high and line_step_low, power_up_time and power_up_overshoot) run at -20 and 85 C at every corner. amplifier_offset runs at 1.5 V in at every corner. signoff marks these rows "met on the schematic" and its values.csv names the netlist "schematic", although each run's cells.spice holds Magic's extraction of error_amp and booster, which we read in the psr, stability and startup runs.
 
-In that run every gating row was met, the pending list holds nothing, and the run ends SIGNOFF PASS. The stretch row output_noise_stretch is missed at every point, with 43.8 to 71.6 uVrms against 30, and the datasheet's Output noise section gives the contributors. Its three planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, and the current buffer's Cc taken from vfb at the top level fails model_psr. No bench now converges by ngspice's transient fallback (doc/design_notes.rst, Open-loop operating point of the offset bench). `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -39.7 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst, with one listed miss at ff_wcs (review case M12). The review of the signed-off circuit found that miss real, a dynamic-bias loop with a return ratio below -1 there (case T1), which is not yet fixed.
+In that run every gating row but one was met. dropout_recovery is missed at 10 mA at every corner, with 1.397 V at worst (ss_cold, -20 C) against 1.26 V, because the booster winds up while the input is low (review case A1). It stands in signoff/pending, and the design notes record three attempts at anti-windup (Overshoot on recovery from dropout). With that row pending the run ends SIGNOFF OPEN. The stretch row output_noise_stretch is missed at every point, with 43.8 to 71.6 uVrms against 30, and the datasheet's Output noise section gives the contributors. Its four planted faults are caught: the start-up device wired to nbias fails psr_100k and startup_time, the current buffer's Cc taken from vfb at the top level fails model_psr, and the 1:1 dynamic-bias feed put back fails dynamic_bias_loop. No bench converges by ngspice's transient fallback. `signoff run signoff/hogtide_core.toml` at the same commit gives psr_100k_core of -39.4 dB at worst (ss_cold, 10 mA, 85 C), met on the extracted core, with DRC and LVS clean and SIGNOFF PASS. Its layout fault, which merges the input pair's NWell with the mirror's, is caught by LVS. With en low the startup bench prints the disabled input current, 0.07 nA at tt and 14.4 nA at ff_hot, a figure with no limit. The crossings outside the four corners are in doc/crossings.rst.
 
 The amplifier_offset row holds the error budget's planned share for the error amplifier and booster, which the resized amplifier meets (doc/datasheet.rst, Error budget). Its bench runs the whole regulator in closed loop and reads v(vfb) - v(vref) times 3, which agrees with the open-loop bench that it replaced within 0.011 mV sample by sample at tt (doc/design_notes.rst, Open-loop operating point of the offset bench).
 
@@ -116,10 +123,10 @@ The amplifier_offset row holds the error budget's planned share for the error am
 - `make sim` netlists the schematics, builds the drawn core's GDS that the benches extract, and runs every bench deck at the typical corner in one `signoff sim`, which prints each bench's figures and each row against its limit.
 - `make layout` builds the drawn core's GDS in build/layout/, and `make layout_png` draws doc/core_layout.png from it.
 - `make rules` prints our own measure of LU.b and the wide-metal spacing rules on the drawn core.
-- `make plots` runs the psr, stability, load_step, startup, noise and error-budget benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves and figures that the benches write into their run folders. It also prints each error term's mean and sigma at each corner, and the output noise at tt and 1 mA by block, and by device from a run of the schematic. It took 12 minutes on 8 cores. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
+- `make plots` runs the psr, stability, load_step, startup, noise and error-budget benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves and figures that the benches write into their run folders. It also prints each error term's mean and sigma at each corner, and the output noise at tt and 1 mA by block, and by device from a run of the schematic. It took 5.9 minutes and 15 CPU-minutes on 8 cores at 6e9c40f. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
 - `make model` runs the model's self-checking testbench in Icarus.
-- `make curves` fits the model at tt through the model bench, then draws its supply rejection and load step beside the transistors' into doc/plots/. It needs gnuplot-nox as `make plots` does.
-- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. It took about 45 minutes on 2 cores for the resized core and is not part of CI.
+- `make curves` fits the model at tt through the model bench, then draws its supply rejection and load step beside the transistors' into doc/plots/. It took 3.2 minutes at 6e9c40f, and it needs gnuplot-nox as `make plots` does.
+- `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. Each call runs on CROSSINGS_CORES cores, 2 unless set. It took about 21 minutes with 7 at 2a78c47, and it is not part of CI.
 - `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests, the rule measures and the model's testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails when any `signoff run` exits non-zero. `bash .ci/run` on a clean clone of c2b4a6b with an empty HOME took 14.0 minutes and 86 CPU-minutes on 8 cores, and `make sim` on another took 2.0 minutes.
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Other tools are xschem, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module (`$PYTHON_EXE`), Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing and runs `make check`.
