@@ -270,7 +270,7 @@ The plan for the whole regulator as one macro was read against the specification
    * - A2
      - CI time with the drawn pass device's 140 extracted fingers, the edge rows, the dynamic-bias row and their faults, about 120 to 130 CPU-minutes.
      - risks the CI aim
-     - In part. The edge rows, the dynamic-bias row and its fault are in CI, and the settle transients of the psr, stability, noise and dynamic_bias benches now take a 50 ns step, since only their final values are read. CITIME. The merged extraction of the pass device comes with its drawing.
+     - In part. The edge rows, the dynamic-bias row and its fault are in CI. Every bench that reads only settled values (regulation, load_reg, quiescent, output_error, amplifier_offset and the settle transients of psr, stability, noise and dynamic_bias) lets its step grow to 500 ns once the start-up is over, which changed no figure by more than 0.002 mV. `.ci/run` on a clean clone of df7ff0b with an empty HOME took 11.9 minutes and 69 CPU-minutes on 8 cores, against 19.3 minutes and 128 CPU-minutes at 53144bb before the settle transients' longer steps. The merged extraction of the pass device comes with its drawing.
      - the CI log's time
    * - A3
      - A window of 30 % on the damping resistor at every corner fails from the kit's spread alone.

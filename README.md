@@ -120,14 +120,14 @@ The amplifier_offset row holds the error budget's planned share for the error am
 
 ## Use
 
-- `make sim` netlists the schematics, builds the drawn core's GDS that the benches extract, and runs every bench deck at the typical corner in one `signoff sim`, which prints each bench's figures and each row against its limit.
+- `make sim` netlists the schematics, builds the drawn core's GDS that the benches extract, and runs every bench deck at the typical corner in one `signoff sim`, which prints each bench's figures and each row against its limit. It exits with an error while a row misses at tt, which today is dropout_recovery at 10 mA, the row on the pending list.
 - `make layout` builds the drawn core's GDS in build/layout/, and `make layout_png` draws doc/core_layout.png from it.
 - `make rules` prints our own measure of LU.b and the wide-metal spacing rules on the drawn core.
 - `make plots` runs the psr, stability, load_step, startup, noise and error-budget benches through `signoff sim` with the extracted core, and draws the datasheet's plots into doc/plots/ from the curves and figures that the benches write into their run folders. It also prints each error term's mean and sigma at each corner, and the output noise at tt and 1 mA by block, and by device from a run of the schematic. It took 5.9 minutes and 15 CPU-minutes on 8 cores at 6e9c40f. It needs gnuplot, from the Debian package gnuplot-nox, which `.ci/run` does not install because CI does not make the plots.
 - `make model` runs the model's self-checking testbench in Icarus.
 - `make curves` fits the model at tt through the model bench, then draws its supply rejection and load step beside the transistors' into doc/plots/. It took 3.2 minutes at 6e9c40f, and it needs gnuplot-nox as `make plots` does.
 - `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and writes doc/crossings.rst. Each call runs on CROSSINGS_CORES cores, 2 unless set. It took about 21 minutes with 7 at 2a78c47, and it is not part of CI.
-- `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests, the rule measures and the model's testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails when any `signoff run` exits non-zero. `bash .ci/run` on a clean clone of c2b4a6b with an empty HOME took 14.0 minutes and 86 CPU-minutes on 8 cores, and `make sim` on another took 2.0 minutes.
+- `make check` is the test command. It builds the netlists and the layout from source, runs the scripts' own tests, the rule measures and the model's testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails when any `signoff run` exits non-zero. `bash .ci/run` on a clean clone of df7ff0b with an empty HOME took 11.9 minutes and 69 CPU-minutes on 8 cores, and `make sim` on another took 1.8 minutes and 12 CPU-minutes.
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Other tools are xschem, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module (`$PYTHON_EXE`), Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing and runs `make check`.
 
