@@ -303,4 +303,4 @@ CI over its CPU budget
 With the dynamic-bias row, its fault and the edge rows added, `.ci/run` on a clean clone of 53144bb took 19.3 minutes and 128 CPU-minutes on 8 cores, against an aim of 20 minutes and 100 CPU-minutes.
 
 - Cause: the benches that read only settled values ran their transients with ngspice's default largest step, which is the print step (10 to 50 ns), so a run of 80 us took at least 4,000 steps after the regulator had settled. amplifier_offset and output_error, 30 samples at four corners each, took 44 of the run's 106 minutes of ngspice time, and the dynamic-bias fault another 11.
-- Fix: those benches give the transient a largest step of 500 ns, so the step grows once the start-up is over. At ss_cold every figure moved by 0.002 mV or less (load_regulation), the offset samples by 0.00002 mV, and a sample of the offset bench ran in 2.5 to 3.5 s against 9 to 10 s. `.ci/run` on a clean clone of df7ff0b took 11.9 minutes and 69 CPU-minutes. The start-up, load-step and edge benches keep their fine steps, since they read the transient itself.
+- Fix: those benches give the transient a largest step of 500 ns, so the step grows once the start-up is over. Between the signoff runs of 53144bb and df7ff0b no figure moved by more than 0.002 mV (load_regulation at ss_cold) or 0.001 uA (quiescent), and a sample of the offset bench ran in 2.5 to 3.5 s against 9 to 10 s. `.ci/run` on a clean clone of df7ff0b took 11.9 minutes and 69 CPU-minutes. The start-up, load-step and edge benches keep their fine steps, since they read the transient itself.
