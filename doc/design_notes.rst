@@ -238,11 +238,11 @@ Margin unread at a crossing
 Positive loop through the dynamic bias
 --------------------------------------
 
-With the outer loop open at vfb, the dynamic-bias loop (gate, sense copy, MSN and MSN2, dtail, both driver halves, gate) had a DC return ratio of -1.14 at ff_wcs, 2.0 V, -20 C, 10 mA, and -0.64 at the locked corner ff_hot with -20 C (dynamic_bias bench, core extracted). A negative figure is positive feedback.
+With the outer loop open at vfb, the dynamic-bias loop (gate, sense copy, MSN and MSN2, dtail, both driver halves, gate) had a DC return ratio of -1.14 at ff_wcs, 2.0 V, -20 C, 10 mA, and -0.64 at the locked corner ff_hot with -20 C (dynamic_bias bench, core extracted, the first at 80c20c4 and the second in the fault dynamic_bias_feed of the signoff run of `.ci/run` at 53144bb). A negative figure is positive feedback.
 
 - Cause: MSN2 copied the sensed current 1:1 into the driver's tail, so it raised both halves. The pull-up (MUP against its diode MD3) and the pull-down (MD5 against MD4, then MD6 and MDN) stop tracking through channel-length modulation. MUP's drain sits at the gate and MD5's at d5, so the net gate current per unit of tail current follows roughly (d1 - gate) - (d2 - d5). That is negative when the gate sits high (2.0 V in, fast, cold), and the gate's high impedance turns the small imbalance into a large return ratio. A fixed feed can't be balanced against it, and mismatch moves it as much as the corners do. On 30 mismatch samples at ff_hot, 2.0 V, -20 C, 10 mA (schematic), the return ratio spread from -3.40 to +2.95 with a sigma of 1.39.
-- What the feed buys: with it cut to nothing (schematic, every corner at 10 mA, 1.5 and 2.0 V, -20 and 85 C), the undershoot fell by 0.2 to 0.6 mV, the margins at vfb moved by -0.1 to +3.6 degrees, and psr_100k at 10 mA moved by -2.3 to +6.7 dB (positive is worse), 0.3 dB at its worst point (ss_cold with 85 C, 1.5 V, -39.3 against -39.1 dB). The feed added about 2.8 uA to a tail of 2.9 uA at ff_wcs and did no measurable good.
-- Fix: MSN2 is a single 0.5/4 um device beside MSN's 4/1 um, about a twenty-fifth of the sensed current (0.12 uA at 10 mA). The worst return ratio over the four corners is now -0.018 (ff_hot, 2.0 V, -20 C, 10 mA, extracted core), and on the same 30 samples as above (schematic) -0.29 to +0.22 with a sigma of 0.11, -0.36 at three sigma. The 1:4 and 1:8 mirrors that we tried first still gave -0.64 and -0.33 at ff_wcs, because MSN2 sits near triode with dtail at 0.12 V, so its share does not scale with its width. The fault dynamic_bias_feed puts the 1:1 mirror back.
+- What the feed buys: with it cut to nothing (plain ngspice runs of the schematic, every corner at 10 mA, 1.5 and 2.0 V, -20 and 85 C), the undershoot fell by 0.2 to 0.6 mV, the margins at vfb moved by -0.1 to +3.6 degrees, and psr_100k at 10 mA moved by -2.3 to +6.7 dB (positive is worse), 0.3 dB at its worst point (ss_cold with 85 C, 1.5 V, -39.3 against -39.1 dB). The feed added about 2.8 uA to a tail of 2.9 uA at ff_wcs and did no measurable good.
+- Fix: MSN2 is a single 0.5/4 um device beside MSN's 4/1 um, about a twenty-fifth of the sensed current (0.12 uA at 10 mA). The worst return ratio over the four corners is now -0.018 (ff_hot, 2.0 V, -20 C, 10 mA, extracted core, signoff run of `.ci/run` at 53144bb), and on the same 30 samples as above (schematic) -0.29 to +0.22 with a sigma of 0.11, -0.36 at three sigma. The 1:4 and 1:8 mirrors that we tried first still gave -0.64 and -0.33 at ff_wcs, because MSN2 sits near triode with dtail at 0.12 V, so its share does not scale with its width. The fault dynamic_bias_feed puts the 1:1 mirror back.
 
 Overshoot on recovery from dropout
 ----------------------------------
@@ -295,7 +295,7 @@ Offset drift on one mismatch sample
 After the booster's layout changed, sample 6 of the offset bench at ss_cold failed its drift check, 16.9 uV from 50 to 58 us against 10 uV, and printed 999 (`signoff run` at d52964a, core extracted).
 
 - Cause: the extraction lists the booster's devices in a new order, so each seed draws its mismatch on other devices, and this draw settles slowly. The same deck with MSN2 put back to 4/1 um gives the same 16.9 uV, so the dynamic-bias change is not the cause.
-- Fix: the bench runs 80 us and reads vfb from 78 to 80 us, with the same 10 uV limit on its movement since 70 to 72 us. Sample 6 moves by 0.4 uV there. The bench's run time grows by a third. output_error still reads vout from 58 to 60 us, where this sample sits 12 uV at vout from its final value, 0.001 %.
+- Fix: the bench runs 80 us and reads vfb from 78 to 80 us, with the same 10 uV limit on its movement since 70 to 72 us. Sample 6 moves by 0.4 uV there in the signoff run of `.ci/run` at 0d50b3e, whose bias and booster netlists, and so the draw, are those of d52964a. The bench's run time grows by a third. output_error still reads vout from 58 to 60 us, where this sample sits 11 uV below its value at 80 us, 0.001 % (a plain copy of that run's deck, core extracted).
 
 CI over its CPU budget
 ----------------------

@@ -290,9 +290,17 @@ test dropout-high-before {an output at 1.25 V before the dip, above the window, 
     set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.25 30u 1.25 31u 1.1 51u 1.1 52u 1.2)"]]
     dict get [figures $path] recovery_peak_v
 } -cleanup { file delete -force $path } -result 999
+test dropout-no-recovery {an output that stays at 1.1 V after the input returns prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1)"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
+test dropout-high-after {an output that settles at 1.25 V after the return, above the window, prints 999} -body {
+    set path [variant dropout_recovery [list $dip_vout "voutput vout 0 pwl(0 0 20u 1.2 30u 1.2 31u 1.1 51u 1.1 52u 1.25)"]]
+    dict get [figures $path] recovery_peak_v
+} -cleanup { file delete -force $path } -result 999
 test dropout-early-stop {a transient that stops at 65 us prints no figure} -body {
     set path [variant dropout_recovery {"tran 10n 70u" "tran 10n 65u"}]
-    printed [figures $path] {recovery_peak_v vout_before_dip_v vout_end_of_dip_v}
+    printed [figures $path] {recovery_peak_v vout_before_dip_v vout_end_of_dip_v vout_recovered_v}
 } -cleanup { file delete -force $path } -result {}
 
 # LINE STEP

@@ -21,11 +21,14 @@ else
   meas tran vout_before_dip_v find v(vout) at=30u
   meas tran vout_end_of_dip_v find v(vout) at=51u
   meas tran peak_after_return max v(vout) from=51u to=70u
+  meas tran vout_recovered_v avg v(vout) from=68u to=70u
   let regulating = (vout_before_dip_v gt 1.164)*(vout_before_dip_v lt 1.236)
-  if regulating
+  * An output that never comes back from the dip has no peak above the limit, so it must be regulating again at the end.
+  let recovered = (vout_recovered_v gt 1.164)*(vout_recovered_v lt 1.236)
+  if regulating * recovered
     echo "recovery_peak_v = $&peak_after_return"
   else
-    echo "dropout_recovery: vout before the dip is $&vout_before_dip_v V, outside 1.164 to 1.236 V, so the figure is printed as 999"
+    echo "dropout_recovery: vout is $&vout_before_dip_v V before the dip and $&vout_recovered_v V from 68 to 70 us, not both within 1.164 to 1.236 V, so the figure is printed as 999"
     echo "recovery_peak_v = 999"
   end
 end
