@@ -365,3 +365,12 @@ With the five leaves drawn, `make crossings` at 0d409bd found power-up with en t
 
 - Cause: while the gate clamp holds the pass device off during the ramp, the booster winds up. When the clamp lets go near 10.3 us the booster pulls the gate to about 0.9 V below the input before the error amplifier, still on its soft start, takes control, and vout rises at tens of mA into 200 pF. With the schematic pass device the same dive peaked vout at 1.107 V at ss_cold, 2.0 V, -20 C, below the final 1.2 V. With only the pass device drawn it peaked at 1.342 V (11.8 %), and with all five drawn at 1.409 V (`signoff sim` of power_up at 0d409bd with each new layout key alone, and plain ngspice copies of the crossing's deck reading the gate, all extracted but for the leaves left as schematics). The drawn device's wiring and junctions did not cause the dive, they took away the margin that hid it.
 - Not fixed. It is the windup of review case A1, whose three recorded attempts at anti-windup (Overshoot on recovery from dropout) failed. The case stands on the pending list as a miss of the crossings, and the datasheet states it.
+
+Overshoot at start-up from a slow enable edge
+---------------------------------------------
+
+With en driven by a slow edge, such as a long ramp or an RC delay, the regulator overshot by more than 5 % at start-up with no load, at tt and at ss with the passives at their worst case, 2.0 V in and -20 C. These were plain ngspice runs of the whole regulator with the five leaves drawn, outside the benches, with the startup bench's supply and reference sources. With the startup bench's edge of 100 ns through 1 kohm the four corners overshoot by 0.002 % at most (the signoff run of `.ci/run` at 4ea3581).
+
+- Cause: en drives PMOS switches directly (the booster's gate clamp MCL, its driver clamps MOU1 and MOU2 and the bias block's MPOFF) and local inverters for enb, which switch near half the input. On a slow edge the bias and the soft-start ramp start while MCL is still partly on, and the error amplifier and booster wind up against the clamped gate, the windup of review case A1. When the clamp lets go the booster pulls the gate down, and vout leaps above its final value before the soft start takes it back.
+- In that ss case with a fast edge, some mismatch samples still overshoot by more than 5 %. The startup rows run without mismatch.
+- Not fixed. The datasheet requires en to rise within 100 ns once the input is up, and the fix belongs with that of case A1.

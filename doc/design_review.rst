@@ -287,3 +287,8 @@ The plan for the whole regulator as one macro was read against the specification
      - blocks the trimmed output's logic as first planned
      - Not built yet. The trimmed output's logic runs on the chip's 1.2 V digital supply behind sg13_hv level shifters.
      - the trimmed output's rows
+   * - A6
+     - Found in simulation. A slow en edge lets the booster wind up against the partly released gate clamp (A1), and vout overshoots past 5 %.
+     - risks startup_overshoot
+     - Not fixed. The datasheet requires en within 100 ns.
+     - startup (fast edge)

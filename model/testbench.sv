@@ -46,7 +46,8 @@ module testbench;
     end
   end
 
-  // Load ramp in 1 us, as in the load-step bench.
+  // The load moves in 100 instantaneous steps, 10 ns apart. Each step drops vout at once through the
+  // damping resistor, so the dip is the staircase's and not that of the load-step bench's 1 us edge.
   task automatic ramp_load(input real from, input real to);
     integer i;
     for (i = 1; i <= 100; i = i + 1) begin

@@ -34,7 +34,7 @@ The loop is gate-pole dominant with a loop-gain booster. A secondary amplifier a
 | divider | six rhigh units, ratio 3 | vout vss vfb |
 | output_cap | 25 cap_cmim units of 8 pF returned to vss through about 100 ohm of rhigh | vout vss |
 
-Each leaf is an xschem schematic in `xschem/` with its symbol beside it. The .sch files are the sources, drawn and edited in xschem, with vin at the top, vss at the bottom and the signal flowing from left to right. A text beside each device gives the reason for its size, and we change a size and its reason together. The top level `spice/hogtide.spice` is hand-written SPICE with the ports vin, vss, vout, en (active high, input-level logic) and vref.
+Each leaf is an xschem schematic in `xschem/` with its symbol beside it. The .sch files are the sources, drawn and edited in xschem, with vin at the top, vss at the bottom and the signal flowing from left to right. A text beside each device gives the reason for its size, and we change a size and its reason together. The top level `spice/hogtide.spice` is hand-written SPICE with the ports vin, vss, vout, en (active high, input-level logic, switched within 100 ns) and vref.
 
 ## Layout
 
@@ -86,11 +86,20 @@ These figures are from `make rules` at 4ea3581. A class with no pair of shapes i
 - The pass device as a drain current that is a smooth curve through the four load points, with its gm, gds, Cgd and Cdb there, and the output capacitor through its damping resistor.
 - The enable clamp, the soft-start ramp and the load's compliance below 0.1 V, as in the benches.
 
-Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA) are blended by the logarithm of the pass current. The defaults are the tt fit. With en high at time zero the model starts at its operating point, and with en low it starts off. It is valid only where it was fitted: vin at 1.5 V or a little above, 0 to 10 mA, en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong, and an unknown en reads as off (review cases M7 and M8).
+Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA) are blended by the logarithm of the pass current. With en high at time zero the model starts at its operating point, and with en low it starts off. It is valid only where it was fitted: vin at 1.5 V or a little above, 0 to 10 mA, en high after vin is up. In dropout, during a vin ramp with en high and above 10 mA it is wrong, and an unknown en reads as off (review cases M7 and M8).
 
 The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`) fits every parameter at its corner from the blocks alone, each loaded with its next stage, at 1.5 V in with vout held at 1.2 V. The pass device runs at each load. The booster, with the pass device as its load, is balanced by bisection on ve, and its Norton admittances at the gate come from ac runs with each input in turn. Its admittance to vin is taken with ve and vref2 moving together as the error amplifier's outputs do with vin. The error amplifier, with the booster as its load, gives the gain, the offset and the supply feed. The divider, the output capacitor and the soft start run alone. The bench then runs the model with a 1 mV, 100 kHz ripple on vin at 0, 0.1, 1 and 10 mA in Icarus, runs the whole regulator's supply rejection at the same points in its own decks, and prints the largest disagreement as psr_error_db, judged by the row model_psr.
 
-`make model` runs the model's self-checking testbench (`model/testbench.sv`): start-up from en, a 0.1 to 10 mA load step with 1 us edges, a ripple at 10 mA and shut-down, with a failure printed for any unknown or out-of-range output. `make curves` draws the model's supply rejection from 1 kHz to 10 MHz and its load step beside the transistors' own at tt.
+The defaults are the tt fit and hold at tt alone. Kept at ss_hot or ss_cold, they miss the transistors' rejection at 100 kHz by more than the specification's 3 dB. A chip simulation at another corner takes that corner's fit, which the model bench writes as a list of parameter assignments:
+
+```
+make netlists layout extract
+signoff sim signoff/hogtide.toml model --corner ss_hot -j 1 --out DIR    # writes DIR/spec/model/ss_hot/parameters.svh
+```
+
+The instance takes the file as its parameters, ``hogtide #(`include "parameters.svh") ...``, with that folder on the include path, as `model/ripple.sv` does.
+
+`make model` runs the model's self-checking testbench (`model/testbench.sv`): start-up from en, a 0.1 to 10 mA load step, a ripple at 10 mA and shut-down, with a failure printed for any unknown or out-of-range output. Its load moves in a staircase of 100 steps, 10 ns apart, and each instantaneous step drops vout at once through the output capacitor's damping resistor, so its undershoot is not the model's response to a 1 us edge. `make curves` draws the model's supply rejection from 1 kHz to 10 MHz and its load step beside the transistors' own at tt.
 
 ![Supply rejection of the model and the transistors at tt](doc/plots/model_psr.png)
 
