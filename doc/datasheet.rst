@@ -28,7 +28,7 @@ The pins are those of the top level, the subcircuit hogtide in the top-level net
      - Regulated 1.2 V output, 0 to 10 mA. The 200 pF output capacitor is on chip.
    * - en
      - input
-     - Enable, active high, logic at the input's level. With en low every block is off. en high must be no more than 0.4 V below vin, since en drives PMOS switches directly. At ff_wcs, 85 C, 2.0 V in, the regulator started with en at 1.6 V and not at 1.5 V (plain ngspice runs, core extracted, at 2a78c47). Switched with the input up, en must rise within 100 ns, the startup bench's edge through 1 kohm. A slower edge, such as an RC delay on en, makes vout overshoot by more than 5 % at start-up with no load, at tt and at slow transistors with the passives at their worst case, 2.0 V in and -20 C. Power-up with en tied to the input has rows of its own below.
+     - Enable, active high, logic at the input's level. With en low every block is off. en high must be no more than 0.4 V below vin, since en drives PMOS switches directly. At ff_wcs, 85 C, 2.0 V in, the regulator started with en at 1.6 V and not at 1.5 V (plain ngspice runs, core extracted, at 2a78c47). Switched with the input up, en must rise within 100 ns, the startup bench's edge through 1 kohm. A slower edge, such as an RC delay on en, makes vout overshoot by more than 5 % at start-up with no load, at tt and at slow transistors with the passives at their worst case, 2.0 V in and -20 C (design notes, Overshoot at start-up from a slow enable edge). Power-up with en tied to the input has rows of its own below.
    * - vref
      - input
      - Reference of 0.4 V from outside. It drives the gate of the error amplifier's input device only.
@@ -225,7 +225,7 @@ The worst rejection is at ss_hot with no load at 85 C, and at 10 mA it is worst 
 
 The lowest loop phase below crossover sits 7 degrees or more above -180 degrees, so the loop at vfb is not conditionally stable at any corner, and the dynamic-bias loop's return ratio stays within -0.02 to +0.05. Broken at the pass gate instead, the loop has a lightly damped pair near 800 Hz, which at ss_cold and ss_hot with 2.0 V, no load and -20 C lies just in the right half-plane (design notes, Gate margin read as 415 degrees). The margin at the gate is the angle from -1 at crossover there too. The edge rows run with a 0.5 ohm, 1 nH source at 1.5 V, and en follows the input once it is high. Recovery from dropout is met at 0.1 mA. At 10 mA it is met only at ss_hot and 85 C (1.255 V) and missed at the other seven points, up to 1.397 V, because the booster winds up while the input is low (design notes, Overshoot on recovery from dropout). The input step keeps vout within 1.1947 to 1.2048 V, both ends at ss_cold, -20 C, 0.1 mA, and power-up with en tied to vin takes longest at ss_cold.
 
-The start-up rows ran without mismatch in signoff. At slow transistors with the passives at their worst case, 2.0 V in, -20 C and no load, some mismatch samples overshoot by more than 5 % even with a fast en edge. That is no miss of the startup_overshoot row, which names no mismatch.
+The start-up rows ran without mismatch in signoff. With mismatch, the startup bench's own en edge does not hold the 5 % everywhere. At ss_cold's transistors and passives with 2.0 V in, -20 C and no load, 4 of 14 samples overshot by 5.9 to 10.2 %, against 0.23 % without mismatch (`signoff sim signoff/hogtide.toml startup --corner ss_cold --at vdd=2.0 --at temp=-20 --at iload=0 --samples 14` at a8c017b, five leaves drawn). That is no miss of the startup_overshoot row, which names no mismatch.
 
 The model's figure is the largest disagreement over the four loads at each corner: 1.16 dB at tt, 1.62 dB at ss_cold, 0.51 dB at ff_hot and 0.50 dB at ss_hot. Its transistor side runs the whole regulator at 1.5 V and the corner's own temperature in the model bench's own decks.
 
@@ -458,7 +458,7 @@ Start-up from en at 0 and 10 mA at tt (1.8 V, 27 C), from the startup bench. The
 Model
 -----
 
-The real-number model agrees with the transistors within 1.62 dB on the rejection at 100 kHz at every corner and load, as the table above gives, each corner with the parameters that the model bench fits there. The defaults in model/hogtide.sv are the tt fit and hold at tt alone. Kept at ss_hot or ss_cold, they miss the transistors' rejection at 100 kHz by more than the specification's 3 dB. A chip simulation at another corner takes that corner's fit, which ``signoff sim signoff/hogtide.toml model --corner ss_hot -j 1 --out DIR`` writes to DIR/spec/model/ss_hot/parameters.svh after ``make netlists layout extract``. The instance takes the file as its parameters, ``hogtide #(`include "parameters.svh") ...``, with that folder on the include path, as model/ripple.sv does.
+The real-number model agrees with the transistors within 1.62 dB on the rejection at 100 kHz at every corner and load, as the table above gives, each corner with the parameters that the model bench fits there. The defaults in model/hogtide.sv are the tt fit and hold at tt alone. Kept at ss_hot, they miss the transistors' rejection at 100 kHz by 5.8 dB with no load, against the specification's 3 dB, and by 2.9 dB at ss_cold, just inside it (Icarus runs of model/ripple.sv with the defaults against the transistor figures of the model bench at each corner, `signoff sim` at a8c017b, five leaves drawn). A chip simulation at another corner takes that corner's fit, which ``signoff sim signoff/hogtide.toml model --corner ss_hot -j 1 --out DIR`` writes to DIR/spec/model/ss_hot/parameters.svh after ``make netlists layout extract``. The instance takes the file as its parameters, ``hogtide #(`include "parameters.svh") ...``, with that folder on the include path, as model/ripple.sv does.
 
 `make curves` fits it at tt through the model bench and draws it beside the transistors at 1.5 V and 27 C, with the same netlists as that fit. The curves and the figures below are from `make curves` at 0d409bd, five leaves drawn.
 
@@ -470,7 +470,7 @@ From 20 kHz to 200 kHz the model follows the transistors within 2.7 dB at 0, 1 a
 
 The model's load step follows the transistors' within 0.2 mV outside the two edges. Within 2 us of each edge it misses the sharpest part, by 9.1 mV at most. Its dip reaches 1.187 V against 1.180 V, and its peak on release 1.220 V against 1.226 V. The model's load on this curve moves in steps of 10 ns, and its vout is printed at each step before the model has answered it, so near the edges the curve follows the tops of the steps.
 
-The model's own testbench (`make model`) ramps the load as a staircase of 100 steps, 10 ns apart. Each step is instantaneous and drops vout at once through the output capacitor's damping resistor, and those drops set the testbench's undershoot. That figure is therefore not the model's undershoot for a 1 us edge, and we do not compare it with the transistors'.
+The model's own testbench (`make model`) ramps the load as a staircase of 100 steps, 10 ns apart. Each step is instantaneous and drops vout at once through the output capacitor's damping resistor, and those drops set the testbench's undershoot. That figure is therefore not the model's undershoot for a 1 us edge, and we do not compare it with the transistors' (design notes, Model testbench's undershoot set by its staircase).
 
 Crossings
 ---------

@@ -369,8 +369,24 @@ With the five leaves drawn, `make crossings` at 0d409bd found power-up with en t
 Overshoot at start-up from a slow enable edge
 ---------------------------------------------
 
-With en driven by a slow edge, such as a long ramp or an RC delay, the regulator overshot by more than 5 % at start-up with no load, at tt and at ss with the passives at their worst case, 2.0 V in and -20 C. These were plain ngspice runs of the whole regulator with the five leaves drawn, outside the benches, with the startup bench's supply and reference sources. With the startup bench's edge of 100 ns through 1 kohm the four corners overshoot by 0.002 % at most (the signoff run of `.ci/run` at 4ea3581).
+With en ramped in 20 us instead of the startup bench's 100 ns, start-up with no load overshot by 14.0 % at tt (1.8 V, 27 C) and by 33.9 % at ss_cold's transistors and passives with 2.0 V in and -20 C, against 5 %. These were plain ngspice copies of the startup bench's deck from `signoff sim` at a8c017b, five leaves drawn and extracted, with only the en source changed. With the bench's own edge the four corners overshoot by 0.002 % at most (the signoff run of `.ci/run` at 4ea3581, five leaves drawn).
 
 - Cause: en drives PMOS switches directly (the booster's gate clamp MCL, its driver clamps MOU1 and MOU2 and the bias block's MPOFF) and local inverters for enb, which switch near half the input. On a slow edge the bias and the soft-start ramp start while MCL is still partly on, and the error amplifier and booster wind up against the clamped gate, the windup of review case A1. When the clamp lets go the booster pulls the gate down, and vout leaps above its final value before the soft start takes it back.
-- In that ss case with a fast edge, some mismatch samples still overshoot by more than 5 %. The startup rows run without mismatch.
+- With the bench's own edge at that ss_cold case, some mismatch samples overshoot by more than 5 % too (datasheet, after the electrical characteristics). The startup rows run without mismatch, so no row sees it.
 - Not fixed. The datasheet requires en to rise within 100 ns once the input is up, and the fix belongs with that of case A1.
+
+Model defaults used at other corners
+------------------------------------
+
+The README and the datasheet gave the model's defaults as the tt fit and the model_psr figure as the worst over the corners, but did not say that each corner's figure comes from that corner's own fit. A chip simulation that kept the defaults got the tt model at every corner.
+
+- Effect: kept at ss_hot, the defaults miss the transistors' rejection at 100 kHz with no load by more than the specification's 3 dB (datasheet, Model, which names the runs).
+- Fix: the README and the datasheet say that the defaults hold at tt alone, and give the command that writes another corner's parameters and how the instance takes them.
+
+Model testbench's undershoot set by its staircase
+-------------------------------------------------
+
+The datasheet set the model testbench's 19.8 mV of undershoot (`make model` at 0d409bd, model defaults) beside the 19.1 mV of the transistors' load_step bench at tt (the signoff run of `.ci/run` at 4ea3581, five leaves drawn), and the README called the testbench's ramp a load step with 1 us edges.
+
+- Cause: the testbench ramps the load in 100 instantaneous steps of 99 uA, 10 ns apart. Each step drops vout at once through the output capacitor's damping resistor, by up to 10 mV (99 uA through the 101.8 ohm of the output_series_resistance row), and those drops set the dip. A copy of the testbench with the same ramp in 1,000 steps of 1 ns gives 16.2 mV (Icarus at a8c017b, model defaults), so the closeness to 19.1 mV came from the staircase.
+- Fix: the comparison is withdrawn, and the README, the datasheet and the testbench's comment say what the ramp is. `make curves` drives the model through the same 10 ns steps, and the datasheet says how that curve is sampled.

@@ -90,7 +90,7 @@ Parameters at a load between the four characterised points (0, 0.1, 1 and 10 mA)
 
 The model bench (`scripts/model.tcl`, the bench model of `signoff/hogtide.toml`) fits every parameter at its corner from the blocks alone, each loaded with its next stage, at 1.5 V in with vout held at 1.2 V. The pass device runs at each load. The booster, with the pass device as its load, is balanced by bisection on ve, and its Norton admittances at the gate come from ac runs with each input in turn. Its admittance to vin is taken with ve and vref2 moving together as the error amplifier's outputs do with vin. The error amplifier, with the booster as its load, gives the gain, the offset and the supply feed. The divider, the output capacitor and the soft start run alone. The bench then runs the model with a 1 mV, 100 kHz ripple on vin at 0, 0.1, 1 and 10 mA in Icarus, runs the whole regulator's supply rejection at the same points in its own decks, and prints the largest disagreement as psr_error_db, judged by the row model_psr.
 
-The defaults are the tt fit and hold at tt alone. Kept at ss_hot or ss_cold, they miss the transistors' rejection at 100 kHz by more than the specification's 3 dB. A chip simulation at another corner takes that corner's fit, which the model bench writes as a list of parameter assignments:
+The defaults are the tt fit and hold at tt alone, as the datasheet's Model section shows. A chip simulation at another corner takes that corner's fit, which the model bench writes as a list of parameter assignments:
 
 ```
 make netlists layout extract
@@ -99,7 +99,7 @@ signoff sim signoff/hogtide.toml model --corner ss_hot -j 1 --out DIR    # write
 
 The instance takes the file as its parameters, ``hogtide #(`include "parameters.svh") ...``, with that folder on the include path, as `model/ripple.sv` does.
 
-`make model` runs the model's self-checking testbench (`model/testbench.sv`): start-up from en, a 0.1 to 10 mA load step, a ripple at 10 mA and shut-down, with a failure printed for any unknown or out-of-range output. Its load moves in a staircase of 100 steps, 10 ns apart, and each instantaneous step drops vout at once through the output capacitor's damping resistor, so its undershoot is not the model's response to a 1 us edge. `make curves` draws the model's supply rejection from 1 kHz to 10 MHz and its load step beside the transistors' own at tt.
+`make model` runs the model's self-checking testbench (`model/testbench.sv`): start-up from en, a 0.1 to 10 mA load step, a ripple at 10 mA and shut-down, with a failure printed for any unknown or out-of-range output. Its load moves in a staircase of 100 steps, 10 ns apart, so its undershoot is not the model's response to a 1 us edge (datasheet, Model). `make curves` draws the model's supply rejection from 1 kHz to 10 MHz and its load step beside the transistors' own at tt.
 
 ![Supply rejection of the model and the transistors at tt](doc/plots/model_psr.png)
 
